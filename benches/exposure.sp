@@ -1,0 +1,105 @@
+satin-frame exposure: sequencer in the loop, dark and pattern exposures read back
+.include ../cells/satin_channel.spice
+.include ../cells/satin_level_shifter.spice
+.include ../cells/satin_bias.spice
+.include ../cells/satin_integrator.spice
+.include ../cells/satin_storage.spice
+.include ../cells/satin_buffer.spice
+.include satin_fixture.spice
+
+* rails through 1 ohm
+vdda_source vdda_s 0 {vdd}
+rdda vdda_s vdda 1
+vddl_source vddl_s 0 {vddl}
+rddl vddl_s vddl 1
+
+* channel, detector, iref and column
+xchannel in out iref vdda 0 vddl
++ sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
++ read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable satin_channel
+xdetector in 0 satin_detector
+xiref iref irail satin_iref_source
+ccolumn out 0 2p
+
+* pattern charge 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8 pC, flowing through each whole 2 us frame
+isignal 0 in pwl(0 0 34.89u 0 34.90u 0.10u 37.02u 0.10u 37.03u 0 37.11u 0 37.12u 0.70u 39.24u 0.70u 39.25u 0
++ 39.33u 0 39.34u 0.30u 41.46u 0.30u 41.47u 0 41.55u 0 41.56u 0.50u 43.68u 0.50u 43.69u 0
++ 45.99u 0 46.00u 0.60u 48.12u 0.60u 48.13u 0 48.21u 0 48.22u 0.20u 50.34u 0.20u 50.35u 0
++ 50.43u 0 50.44u 0.40u 52.56u 0.40u 52.57u 0)
+
+* sequencer: dark exposure at 1 us, readout at 23 us, pattern exposure at 32 us, readout at 54 us
+vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
+vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0
++ 32u 0 32.002u {vddl} 32.04u {vddl} 32.042u 0)
+vstart_readout start_readout 0 pwl(0 0 23u 0 23.002u {vddl} 23.04u {vddl} 23.042u 0
++ 54u 0 54.002u {vddl} 54.04u {vddl} 54.042u 0)
+vhigh high 0 {vddl}
+* frame_cycles = 100
+xcontrols reset_n start_exposure start_readout 0
++ 0 high high 0 0 high 0 0 vddl
++ sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
++ read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable sample
++ satin_sequenced_controls
+
+* held nodes start at a full-scale level, so that precharge is exercised
+.ic v(xchannel.xstorage.held1)=0.75 v(xchannel.xstorage.held2)=0.75 v(xchannel.xstorage.held3)=0.75
++ v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
++ v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save out sample in xchannel.integrator_out xchannel.bus xchannel.vref xchannel.vref_bus
+tran 1n 62u 0 20n
+
+* column at the end of each read, dark reads first
+let reads = vector(16)
+let ok = 1
+let k = 0
+while k < 16
+  let edge = k + 1
+  let tsample = -1
+  meas tran tsample when v(sample)=0.6 fall=$&edge
+  if tsample < 0
+    let ok = 0
+  else
+    let tread = tsample - 2n
+    let vread = -100
+    meas tran vread find v(out) at=$&tread
+    if vread < -99
+      let ok = 0
+    else
+      let reads[k] = vread
+    end
+  end
+  let k = k + 1
+end
+
+* gain fitted to the record itself, then frames within 2 % of full scale
+if ok > 0
+  compose charge_pc values 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8
+  let dark = reads[0,7]
+  let pattern = reads[8,15]
+  let delta = pattern - dark
+  let gain = mean(charge_pc * delta) / mean(charge_pc * charge_pc)
+  let full_scale = abs(gain) * 1.4
+  let error_pct = 100 * abs(delta - gain * charge_pc) / full_scale
+  let frames_ok = 8 * mean(error_pct < 2)
+  let gain_mv_per_pc = 1000 * gain
+  let worst_error_pct = vecmax(error_pct)
+  echo "gain_mv_per_pc = $&gain_mv_per_pc"
+  echo "worst_frame_error_pct = $&worst_error_pct"
+  let j = 0
+  while j < 8
+    let frame = j + 1
+    let frame_fc = 1000 * delta[j] / gain
+    let dark_mv = 1000 * dark[j]
+    echo "frame$&frame""_fc = $&frame_fc"
+    echo "dark$&frame""_mv = $&dark_mv"
+    let j = j + 1
+  end
+  echo "frames_ok = $&frames_ok"
+end
+.endc
+.end
