@@ -1,132 +1,0 @@
-satin_bias wake from sleep with loaded vbp, vref and vref_bus
-.include ../../cells/satin_bias.spice
-
-* supplies
-vsupply vsup 0 {vdd}
-rsupply vsup vdda 1
-vrail rail 0 3.3
-vrail_set rail_set 0 3.3
-
-* iref source on its own rail, gate held by a bench diode
-xiref_set gset gset rail_set rail_set sg13_hv_pmos w=5u l=10u
-iiref_set gset 0 10u
-xiref iref gset rail rail sg13_hv_pmos w=5u l=10u
-
-* controls, wake at 1 us with kick for 1 us
-vsleep sleep_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vsleep_b sleep_b_src 0 pwl(0 0 1u 0 1.001u {vdd})
-vkick kick_src 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
-vkick_b kick_b_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd})
-rsleep sleep_src sleep 1k
-rsleep_b sleep_b_src sleep_b 1k
-rkick kick_src kick 1k
-rkick_b kick_b_src kick_b 1k
-
-xdut iref vref vref_bus vbp sleep sleep_b kick kick_b vdda 0 satin_bias
-
-* vbp consumers, drains held at 1.5 V
-xtail dtail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6
-xbuf1 dbuf1 vbp vdda vdda sg13_hv_pmos w=5u l=2u
-xbuf2 dbuf2 vbp vdda vdda sg13_hv_pmos w=25u l=2u ng=3
-vtail dtail hold 0
-vbuf1 dbuf1 hold 0
-vbuf2 dbuf2 hold 0
-vhold hold 0 1.5
-
-* integrator reference side
-cref vref 0 2.2p
-
-* storage bus, reset every 520 ns after wake and pulled to 0.8 V between resets
-vreset reset 0 pulse(0 {vdd} 1.52u 1n 1n 100n 520n)
-vreset_b reset_b 0 pulse({vdd} 0 1.52u 1n 1n 100n 520n)
-xbus_n vref_bus reset bus 0 sg13_hv_nmos w=2u l=0.45u
-xbus_p vref_bus reset_b bus vdda sg13_hv_pmos w=4u l=0.4u
-cbus bus 0 0.14p
-rpull bus pull 1meg
-vpull pull 0 0.8
-
-.options method=gear reltol=1e-5
-.control
-set num_threads=1
-save v(vref) v(vref_bus) v(bus) i(vsupply) i(vrail) i(vtail) i(vbuf1) i(vbuf2) v(xdut.drive) v(xdut.vraw) v(vbp) v(xdut.keep)
-tran 2n 21u 0 20n
-let ok = 1
-let k = 0
-foreach t 0.5u 1.05u 1.1u 1.2u 1.4u 1.7u 2u 2.2u 2.5u 3u 4u 6u 10u 20u
-meas tran a find v(vref) at=$t
-meas tran b find v(xdut.drive) at=$t
-meas tran c find v(xdut.vraw) at=$t
-meas tran d find v(vbp) at=$t
-meas tran e find v(vref_bus) at=$t
-echo "$t $&a $&b $&c $&d $&e"
-end
-
-* final values 20 us after wake
-meas tran vref_end find v(vref) at=21u
-meas tran tail_end find i(vtail) at=21u
-meas tran buf1_end find i(vbuf1) at=21u
-meas tran buf2_end find i(vbuf2) at=21u
-let err_vref = abs(v(vref) - vref_end)
-let err_tail = abs(i(vtail) / tail_end - 1)
-let err_buf1 = abs(i(vbuf1) / buf1_end - 1)
-let err_buf2 = abs(i(vbuf2) / buf2_end - 1)
-
-* settling, last exit from each band
-meas tran t_vref when err_vref=50u cross=last
-meas tran t_tail when err_tail=1m cross=last
-meas tran t_buf1 when err_buf1=1m cross=last
-meas tran t_buf2 when err_buf2=1m cross=last
-meas tran late_vref max err_vref from=16u to=21u
-meas tran late_tail max err_tail from=16u to=21u
-meas tran late_buf1 max err_buf1 from=16u to=21u
-meas tran late_buf2 max err_buf2 from=16u to=21u
-
-* a band still left late in the run means no settling at all
-if late_vref > 50u
-  let ok = 0
-end
-if late_tail > 1m
-  let ok = 0
-end
-if late_buf1 > 1m
-  let ok = 0
-end
-if late_buf2 > 1m
-  let ok = 0
-end
-
-meas tran vref_3us find v(vref) at=4u
-meas tran dip max err_vref from=4u to=21u
-meas tran sleep_vdda avg i(vsupply) from=0.5u to=0.99u
-meas tran sleep_rail avg i(vrail) from=0.5u to=0.99u
-meas tran active_vdda find i(vsupply) at=21u
-
-let t_last = vecmax(t_vref)
-if t_tail > t_last
-  let t_last = t_tail
-end
-if t_buf1 > t_last
-  let t_last = t_buf1
-end
-if t_buf2 > t_last
-  let t_last = t_buf2
-end
-let settle = (t_last - 1u) * 1e6
-let vref_err = (vref_3us - vref_end) * 1e6
-let sleep = -(sleep_vdda + sleep_rail) * 1e6
-let consumers = tail_end + buf1_end + buf2_end
-let active = (-active_vdda - consumers) * 1e6
-let dip_uv = dip * 1e6
-print t_vref t_tail t_buf1 t_buf2 late_vref late_tail late_buf1 late_buf2
-print consumers
-
-if ok = 1
-  echo "settle_us = $&settle"
-end
-echo "vref_v = $&vref_end"
-echo "vref_error_at_3us_uv = $&vref_err"
-echo "sleep_ua = $&sleep"
-echo "active_ua = $&active"
-echo "vref_bus_dip_uv = $&dip_uv"
-.endc
-.end

@@ -1,28 +1,0 @@
-* The cells of bench level_shifter
-* sg13g2_buf_1
-.subckt sg13g2_buf_1 X A VDD VSS
-XN0 net1 A VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 ad=1.87e-13 as=1.87e-13 pd=1.78e-06 ps=1.78e-06 m=1
-XN1 X net1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
-XP1 X net1 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
-XP0 net1 A VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1 ad=2.856e-13 as=2.856e-13 pd=2.36e-06 ps=2.36e-06 m=1
-.ends sg13g2_buf_1
-
-* satin_level_shifter
-.subckt satin_level_shifter in out out_b vddl vdda vssa
-xmp_invert in_b in vddl vddl sg13_lv_pmos w=1u l=0.13u
-xmn_invert in_b in vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-xmn_set node_a in vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2
-xmn_reset node_b in_b vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2
-xmp_a node_a node_b vdda vdda sg13_hv_pmos w=0.5u l=2u
-xmp_b node_b node_a vdda vdda sg13_hv_pmos w=0.5u l=2u
-xmp_first node_c node_a vdda vdda sg13_hv_pmos w=1u l=0.4u
-xmn_first node_c node_a vssa vssa sg13_hv_nmos w=0.5u l=0.45u
-xmp_second node_d node_c vdda vdda sg13_hv_pmos w=1u l=0.4u
-xmn_second node_d node_c vssa vssa sg13_hv_nmos w=0.5u l=0.45u
-xmp_dummy node_e node_b vdda vdda sg13_hv_pmos w=1u l=0.4u
-xmn_dummy node_e node_b vssa vssa sg13_hv_nmos w=0.5u l=0.45u
-xmp_out out node_d vdda vdda sg13_hv_pmos w=4u l=0.4u
-xmn_out out node_d vssa vssa sg13_hv_nmos w=2u l=0.45u
-xmp_out_b out_b node_c vdda vdda sg13_hv_pmos w=4u l=0.4u
-xmn_out_b out_b node_c vssa vssa sg13_hv_nmos w=2u l=0.45u
-.ends satin_level_shifter

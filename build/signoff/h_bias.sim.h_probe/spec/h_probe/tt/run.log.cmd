@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/h_bias.sim.h_probe/spec/h_probe/tt && stdbuf -oL ngspice -b /work/main/build/signoff/h_bias.sim.h_probe/spec/h_probe/tt/run.sp
