@@ -32,8 +32,8 @@ xr_ref vraw vssa vssa rppd w=1u l=584u
 
 * follower from vraw, drives the filter and charges it during kick
 xp_tail_fol nfol vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
-xp_in_fol nfol_l vraw nfol vdda sg13_hv_pmos w=20u l=1u ng=2
-xp_fb_fol drive drive nfol vdda sg13_hv_pmos w=20u l=1u ng=2
+xp_in_fol nfol_l vraw nfol vdda sg13_hv_pmos w=80u l=0.5u ng=8
+xp_fb_fol drive drive nfol vdda sg13_hv_pmos w=80u l=0.5u ng=8
 xn_ld_fol nfol_l nfol_l vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 xn_ld_fol_out drive nfol_l vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 * asleep the tail and load gates are grounded, so that neither the pair nor the output device drains the keeper
@@ -44,7 +44,7 @@ xc_drive drive vssa cap_cmim w=18u l=18u
 
 * noise filter, about 20 kHz with the integrator reference load
 xr_filt drive vref vssa rppd w=1u l=2450u
-xc_filt vref vssa cap_cmim w=82u l=82u
+xc_filt vref vssa cap_cmim w=63u l=63u
 
 * kick bypass of the filter resistor
 xn_kick drive kick vref vssa sg13_hv_nmos w=2u l=0.45u ng=1
@@ -54,8 +54,11 @@ xn_kick_dum vref kick_b vref vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xp_kick_dum vref kick vref vdda sg13_hv_pmos w=1u l=0.4u ng=1
 
 * bus follower from the filtered vref, so that bus resets do not load the filter
+* the rc at its input keeps the pair's gate charge off vref during a bus reset
+xr_bus_in vref bus_in vssa rppd w=1u l=190u
+xc_bus_in bus_in vssa cap_cmim w=12u l=12u
 xp_tail_bus nbus vbp vdda vdda sg13_hv_pmos w=5u l=2u ng=1
-xp_in_bus nbus_l vref nbus vdda sg13_hv_pmos w=10u l=1u ng=1
+xp_in_bus nbus_l bus_in nbus vdda sg13_hv_pmos w=10u l=1u ng=1
 xp_fb_bus vref_bus vref_bus nbus vdda sg13_hv_pmos w=10u l=1u ng=1
 xn_ld_bus nbus_l nbus_l vssa vssa sg13_hv_nmos w=2u l=4u ng=1
 xn_ld_bus_out vref_bus nbus_l vssa vssa sg13_hv_nmos w=2u l=4u ng=1
@@ -66,10 +69,9 @@ xc_bus vref_bus vssa cap_cmim w=26u l=26u
 * sleep keeper
 * long pmos limits the keeper current to about 0.2 uA from a 3.3 V gate drive
 xp_keep keep sleep_b vdda vdda sg13_hv_pmos w=0.5u l=200u ng=1
-* three diodes hold keep near the middle of the signal range
+* two diodes hold keep near the middle of the signal range
 xn_keep1 keep keep nkeep1 vssa sg13_hv_nmos w=1u l=2u ng=1
-xn_keep2 nkeep1 nkeep1 nkeep2 vssa sg13_hv_nmos w=1u l=2u ng=1
-xn_keep3 nkeep2 nkeep2 vssa vssa sg13_hv_nmos w=1u l=2u ng=1
+xn_keep2 nkeep1 nkeep1 vssa vssa sg13_hv_nmos w=1u l=2u ng=1
 xn_keep_ref keep sleep vref vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 xn_keep_bus keep sleep vref_bus vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 
