@@ -18,7 +18,7 @@ xout iref diode irail irail sg13_hv_pmos w=10u l=2u
 * sequencer in the loop, its outputs bridged with explicit edges into sg13g2_buf_1 on vddl
 .model satin_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/satin_bench_sequencer.vvp"]
 .model satin_to_digital adc_bridge in_low=0.3 in_high=0.6 rise_delay=10p fall_delay=10p
-.model satin_to_vddl dac_bridge out_low=0 out_high={vddl} t_rise=0.5n t_fall=0.5n
+.model satin_to_vddl dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
 
 .subckt satin_sequenced_controls reset_n start_exposure start_readout hold_awake
 + fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 vddl

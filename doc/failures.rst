@@ -24,3 +24,6 @@ vref kick
 
 Sequencer read slot
   The planned read slot (bus reset 5, gap 1, read 20 cycles) closed the next bus reset on the edge where the read switch opened. A gap cycle after each read makes the slot 27 cycles, so every hand-over breaks before it makes.
+
+Exposure operating point
+  The whole channel's asleep operating point did not converge (gmin and source stepping failed), because the column, the held nodes and other switched-off nodes have no DC path asleep. A 1 Tohm shunt on every node (rshunt) lets it converge. The transient then stops 10 ns after wake with 'timestep too small' on vdda; its cause is not found yet.

@@ -19,7 +19,7 @@ Figures from `signoff run signoff/satin.toml` on the schematic (no layout is dra
 |---|---|---|---|---|---|
 | buffer_stability | at least 60 deg | 66.1 deg | ff_hot | schematic | signoff run signoff/satin.toml |
 
-The exposure bench (function_typical) does not yet reach a result, because its operating point, solved asleep, does not converge.
+The exposure bench (function_typical) does not yet reach a result, because its transient stops 10 ns after wake with a time step too small.
 
 ## Use
 
