@@ -67,8 +67,10 @@ xn_off_bus_tail nbus sleep vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xc_bus vref_bus vssa cap_cmim w=26u l=26u
 
 * sleep keeper
-* long pmos limits the keeper current to about 0.2 uA from a 3.3 V gate drive
-xp_keep keep sleep_b vdda vdda sg13_hv_pmos w=0.5u l=200u ng=1
+* small switch at the rail, so that its gate edge does not couple into keep
+xp_keep_on nkeep sleep_b vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1
+* long pmos with its gate on vssa limits the keeper current to about 0.2 uA
+xp_keep keep vssa nkeep vdda sg13_hv_pmos w=0.5u l=200u ng=1
 * two diodes hold keep near the middle of the signal range
 xn_keep1 keep keep nkeep1 vssa sg13_hv_nmos w=1u l=2u ng=1
 xn_keep2 nkeep1 nkeep1 vssa vssa sg13_hv_nmos w=1u l=2u ng=1
