@@ -1,6 +1,9 @@
-`timescale 1ns / 1ps
+// the Icarus shim of d_cosim takes one time unit as the rollback it tolerates
+// when ngspice rejects a step, so the unit is 10 ns and decks keep tmax at 10 ns
+`timescale 10ns / 10ns
 
 module satin_bench_sequencer (
+    input  logic        clock,
     input  logic        reset_n,
     input  logic        start_exposure,
     input  logic        start_readout,
@@ -8,10 +11,6 @@ module satin_bench_sequencer (
     input  logic [7:0]  frame_cycles,
     output logic [22:0] controls
 );
-
-    // 50 MHz clock kept inside the cosimulation, so the analog solver sees only control edges
-    logic clock = 1'b0;
-    always #10 clock = ~clock;
 
     logic sleep, kick, reset, bus_reset, output_enable, sample, busy;
     logic [7:0] store, read;

@@ -1,5 +1,3 @@
-`timescale 1ns / 1ps
-
 module satin_sequencer (
     input  logic       clock,
     input  logic       reset_n,
