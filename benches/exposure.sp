@@ -21,22 +21,23 @@ xdetector in 0 satin_detector
 xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
-* pattern charge 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8 pC, flowing through each whole 2 us frame
-isignal 0 in pwl(0 0 34.89u 0 34.90u 0.10u 37.02u 0.10u 37.03u 0 37.11u 0 37.12u 0.70u 39.24u 0.70u 39.25u 0
-+ 39.33u 0 39.34u 0.30u 41.46u 0.30u 41.47u 0 41.55u 0 41.56u 0.50u 43.68u 0.50u 43.69u 0
-+ 45.99u 0 46.00u 0.60u 48.12u 0.60u 48.13u 0 48.21u 0 48.22u 0.20u 50.34u 0.20u 50.35u 0
-+ 50.43u 0 50.44u 0.40u 52.56u 0.40u 52.57u 0)
+* pattern charge 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8 pC, flowing through each whole 1 us frame
+isignal 0 in pwl(0 0 25.9016u 0 25.9116u 0.2u 27.0216u 0.2u 27.0316u 0 27.1216u 0 27.1316u 1.4u 28.2416u 1.4u
++ 28.2516u 0 28.3416u 0 28.3516u 0.6u 29.4616u 0.6u 29.4716u 0 29.5616u 0 29.5716u 1.0u 30.6816u 1.0u
++ 30.6916u 0 32.0016u 0 32.0116u 1.2u 33.1216u 1.2u 33.1316u 0 33.2216u 0 33.2316u 0.4u 34.3416u 0.4u
++ 34.3516u 0 34.4416u 0 34.4516u 0.8u 35.5616u 0.8u 35.5716u 0)
 
-* sequencer: dark exposure at 1 us, readout at 23 us, pattern exposure at 32 us, readout at 54 us
+* sequencer: dark exposure at 1 us, readout at 13.8 us, pattern exposure at 23 us, readout at 35.8 us
+* 1 us frames keep the run under 3 min; frame k's reset opens 3.0116 + 1.22 (k - 1) us after its start pulse
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
 vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0
-+ 32u 0 32.002u {vddl} 32.04u {vddl} 32.042u 0)
-vstart_readout start_readout 0 pwl(0 0 23u 0 23.002u {vddl} 23.04u {vddl} 23.042u 0
-+ 54u 0 54.002u {vddl} 54.04u {vddl} 54.042u 0)
++ 23u 0 23.002u {vddl} 23.04u {vddl} 23.042u 0)
+vstart_readout start_readout 0 pwl(0 0 13.8u 0 13.802u {vddl} 13.84u {vddl} 13.842u 0
++ 35.8u 0 35.802u {vddl} 35.84u {vddl} 35.842u 0)
 vhigh high 0 {vddl}
-* frame_cycles = 100
+* frame_cycles = 50
 xcontrols reset_n start_exposure start_readout 0
-+ 0 high high 0 0 high 0 0 vddl
++ 0 0 high high 0 0 high 0 vddl
 + sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
 + read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable sample
 + satin_sequenced_controls
@@ -46,12 +47,12 @@ xcontrols reset_n start_exposure start_readout 0
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-.options method=gear rshunt=1e12 abstol=1e-11 chgtol=1e-15
+.options method=gear rshunt=1e12 abstol=1e-11 xtrtol=7
 
 .control
 set num_threads=1
 save out sample in xchannel.integrator_out xchannel.bus xchannel.vref xchannel.vref_bus
-tran 1n 62u 0 20n
+tran 1n 45u 0 10n
 
 * column at the end of each read, dark reads first
 let reads = vector(16)
@@ -85,7 +86,14 @@ if ok > 0
   let gain = mean(charge_pc * delta) / mean(charge_pc * charge_pc)
   let full_scale = abs(gain) * 1.4
   let error_pct = 100 * abs(delta - gain * charge_pc) / full_scale
-  let frames_ok = 8 * mean(error_pct < 2)
+  let frames_ok = 0
+  let j = 0
+  while j < 8
+    if error_pct[j] < 2
+      let frames_ok = frames_ok + 1
+    end
+    let j = j + 1
+  end
   let gain_mv_per_pc = 1000 * gain
   let worst_error_pct = vecmax(error_pct)
   echo "gain_mv_per_pc = $&gain_mv_per_pc"
@@ -95,8 +103,9 @@ if ok > 0
     let frame = j + 1
     let frame_fc = 1000 * delta[j] / gain
     let dark_mv = 1000 * dark[j]
-    echo "frame$&frame""_fc = $&frame_fc"
-    echo "dark$&frame""_mv = $&dark_mv"
+    set frame_name = "$&frame"
+    echo frame{$frame_name}_fc = $&frame_fc
+    echo dark{$frame_name}_mv = $&dark_mv
     let j = j + 1
   end
   echo "frames_ok = $&frames_ok"

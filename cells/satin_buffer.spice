@@ -4,12 +4,13 @@
 xmp_pass bias output_enable_b vbp vdda sg13_hv_pmos w=2u l=0.5u
 xmp_off bias output_enable vdda vdda sg13_hv_pmos w=2u l=0.5u
 
-* 5 ua tail, half the w of the 10 ua bias diode
-xmp_tail tail bias vdda vdda sg13_hv_pmos w=5u l=2u
+* 10 ua tail, so the output slews from a full-scale read back to vref within the bus reset
+xmp_tail tail bias vdda vdda sg13_hv_pmos w=10u l=2u
 
-* input pair in its own well, wide for gm and for tail headroom at 1.7 V
-xmp_in1 mirror fb tail tail sg13_hv_pmos w=40u l=1u
-xmp_in2 stage1 in tail tail sg13_hv_pmos w=40u l=1u
+* input pair in its own well, narrow so that its gate charge, which the floating bus shares
+* when a read closes, stays small, and so that the doubled tail keeps the ugf near 5 mhz
+xmp_in1 mirror fb tail tail sg13_hv_pmos w=10u l=1u
+xmp_in2 stage1 in tail tail sg13_hv_pmos w=10u l=1u
 
 * mirror load, long l keeps its gm and noise low
 xmn_mirror1 mirror mirror vssa vssa sg13_hv_nmos w=2u l=3u
@@ -20,7 +21,7 @@ xmn_out out stage1 vssa vssa sg13_hv_nmos w=20u l=1u ng=4
 * 25 ua source, 2.5x the bias diode
 xmp_load out bias vdda vdda sg13_hv_pmos w=25u l=2u ng=5
 
-* miller compensation, 1.35 pF keeps the 5 ua slew under 250 ns for 0.8 V
+* miller compensation, 1.35 pF
 xr_zero stage1 zero vssa rppd w=1u l=10u
 xc_miller zero out cap_cmim w=30u l=30u
 
