@@ -12,11 +12,11 @@ xiref_set gset gset rail_set rail_set sg13_hv_pmos w=5u l=10u
 iiref_set gset 0 10u
 xiref iref gset rail rail sg13_hv_pmos w=5u l=10u
 
-* controls, wake at 1 us with kick for 1 us
+* controls, wake at 1 us with kick for 2 us
 vsleep sleep_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vsleep_b sleep_b_src 0 pwl(0 0 1u 0 1.001u {vdd})
-vkick kick_src 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
-vkick_b kick_b_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd})
+vkick kick_src 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
+vkick_b kick_b_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 3u 0 3.001u {vdd})
 rsleep sleep_src sleep 1k
 rsleep_b sleep_b_src sleep_b 1k
 rkick kick_src kick 1k

@@ -53,9 +53,9 @@ xp_kick drive kick_b vref vdda sg13_hv_pmos w=2u l=0.4u ng=1
 xn_kick_dum vref kick_b vref vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xp_kick_dum vref kick vref vdda sg13_hv_pmos w=1u l=0.4u ng=1
 
-* bus follower from the filtered vref, so that bus resets do not load the filter
-* the rc at its input keeps the pair's gate charge off vref during a bus reset
-xr_bus_in vref bus_in vssa rppd w=1u l=190u
+* bus follower from the follower output ahead of the filter, so that the gate charge of its pair
+* during a bus reset reaches vref only through the filter
+xr_bus_in drive bus_in vssa rppd w=1u l=190u
 xc_bus_in bus_in vssa cap_cmim w=12u l=12u
 xp_tail_bus nbus vbp vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 xp_in_bus nbus_l bus_in nbus vdda sg13_hv_pmos w=10u l=1u ng=1

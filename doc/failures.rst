@@ -26,4 +26,19 @@ Sequencer read slot
   The planned read slot (bus reset 5, gap 1, read 20 cycles) closed the next bus reset on the edge where the read switch opened. A gap cycle after each read makes the slot 27 cycles, so every hand-over breaks before it makes.
 
 Exposure operating point
-  The whole channel's asleep operating point did not converge (gmin and source stepping failed), because the column, the held nodes and other switched-off nodes have no DC path asleep. A 1 Tohm shunt on every node (rshunt) lets it converge. The transient then stops 10 ns after wake with 'timestep too small' on vdda; its cause is not found yet.
+  The whole channel's asleep operating point did not converge (gmin and source stepping failed), because the column, the held nodes and other switched-off nodes have no DC path asleep. A 1 Tohm shunt on every node (rshunt) lets it converge.
+
+Storage switch terminals
+  Every transmission gate in satin_storage was written with its source and gate swapped, so each read switch had the bus on its gate and joined its held node to the read control. Asleep the held nodes were pulled to ground through them and vref sat near 0 V. The instances now follow the kit's drain, gate, source, bulk order.
+
+Keeper gate coupling
+  The keeper's 200 um long PMOS was also its sleep switch. At wake its gate edge coupled through the channel charge into the keep node and lifted it to 4.5 V, above vdda, and the exposure transient stopped 10 ns later with 'timestep too small'. A small switch at the rail now turns the keeper off, and the long device keeps its gate on vssa.
+
+Sequencer time in the cosimulation
+  With the 50 MHz clock inside the Icarus process, the controls left at whatever time ngspice next called the cosimulation, up to one time step late (read strobes spaced 537 and 546 ns instead of 540 ns), and each step that ngspice rejected after the Verilog had advanced printed 'time reversal in Icarus Shim VPI', which makes the run void. The clock is now a d_osc event source, so ngspice stops on every edge and the controls leave on time. The Verilog time unit is 10 ns, the largest rollback that the shim tolerates, and no step can exceed the 10 ns between clock edges.
+
+Read after a full-scale read
+  A 1.5 V held level read after a 0.75 V one came out 22 mV high (the exposure deck cut to one readout of held levels set by .ic, schematic, tt). The buffer was still slewing back from the previous read when the read switch closed, because its 5 uA tail slewed the 1.35 pF Miller capacitor at 3.7 V/us and the bus reset lasted 100 ns. As it settled, the charge of its 40 um input pair gates moved onto the floating bus and held node. The tail is now 10 uA, the pair 10 um wide (unity-gain frequency 5.3 MHz, phase margin 70 deg in buffer_loop at tt), and the bus reset lasts 15 cycles, so the read slot is 37 cycles. In the same readout-only deck the eight reads of a stored pattern now lie within 0.3 mV of a straight line through their held levels.
+
+vref after kick
+  At fs_hot the 10 uA vref follower was still slewing the 6 pF filter when a 1 us kick ended, so vref started 1.9 mV short and crept up through the 4 us filter. At ff_hot the last 48 uV took until 2.8 us after wake. A 30 uA kick boost of the follower tail settled faster but moved the follower's offset by 0.9 mV, which the filter then had to carry back. The kick now lasts 100 cycles (2 us) of the 150-cycle wake, and bias_wake settles within 1.6 to 2.0 us at every corner. The bus follower is fed from the follower output ahead of the filter, so bus resets no longer move vref by 65 to 90 uV.

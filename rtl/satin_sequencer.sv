@@ -16,7 +16,7 @@ module satin_sequencer (
 );
 
     localparam int WAKE_CYCLES = 150;
-    localparam int KICK_CYCLES = 50;
+    localparam int KICK_CYCLES = 100;
     localparam int PRECHARGE_CYCLES = 9;
     localparam int BUS_RESET_CYCLES = 15;
     localparam int READ_CYCLES = 20;
