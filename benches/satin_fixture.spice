@@ -18,17 +18,15 @@ xout iref diode irail irail sg13_hv_pmos w=10u l=2u
 * sequencer in the loop, its outputs bridged with explicit edges into sg13g2_buf_1 on vddl
 .model satin_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/satin_bench_sequencer.vvp"]
 .model satin_to_digital adc_bridge in_low=0.3 in_high=0.6 rise_delay=10p fall_delay=10p
+.model satin_clock d_source input_file="$ROOT/build/benches/satin_clock.txt"
 .model satin_to_vddl dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
-* the clock is an event source, so that ngspice stops on every edge and the controls leave on time
-.model satin_clock d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=10p fall_delay=10p
 
 .subckt satin_sequenced_controls reset_n start_exposure start_readout hold_awake
 + fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 vddl
 + sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
 + read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable sample
-vclock_control clock_control 0 0.5
-aclock clock_control d_clock satin_clock
+* the clock is a digital source with an edge every 10 ns, so the controls leave on time
+aclock [d_clock] satin_clock
 ain [reset_n start_exposure start_readout hold_awake fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0]
 + [d_reset_n d_start_exposure d_start_readout d_hold_awake d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0]
 + satin_to_digital
