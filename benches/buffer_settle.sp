@@ -27,7 +27,7 @@ ccolumn out 0 2p
 .options method=gear reltol=1e-5
 .control
 set num_threads=1
-save v(out) v(in) i(vmeter) v(xdut.bias) v(xdut.tail) v(xdut.mirror) v(xdut.stage1)
+save v(out) v(in) i(vmeter) v(xdut.tail) v(xdut.mirror) v(xdut.stage1)
 tran 1n 9u 0 20n
 
 * powered down before output_enable
@@ -35,11 +35,10 @@ let off_current = 1
 let off_tail = -1
 let off_stage1 = -1
 meas tran off_current avg i(vmeter) from=0.5u to=0.9u
-meas tran off_bias find v(xdut.bias) at=0.9u
 meas tran off_tail find v(xdut.tail) at=0.9u
 meas tran off_mirror find v(xdut.mirror) at=0.9u
 meas tran off_stage1 find v(xdut.stage1) at=0.9u
-echo "powered down: bias $&off_bias, tail $&off_tail, mirror $&off_mirror, stage1 $&off_stage1 V"
+echo "powered down: tail $&off_tail, mirror $&off_mirror, stage1 $&off_stage1 V"
 
 * error 400 ns after each step against the level just before the next one
 let fall_at = -1

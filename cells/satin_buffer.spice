@@ -1,11 +1,9 @@
 .subckt satin_buffer in out fb output_enable output_enable_b vbp vdda vssa
 
-* bias gate, passed from vbp when enabled and held at vdda when off
-xmp_pass bias output_enable_b vbp vdda sg13_hv_pmos w=2u l=0.5u
-xmp_off bias output_enable vdda vdda sg13_hv_pmos w=2u l=0.5u
-
 * 10 ua tail, so the output slews from a full-scale read back to vref within the bus reset
-xmp_tail tail bias vdda vdda sg13_hv_pmos w=10u l=2u
+* the enable switches sit on the drains, so that enabling leaves the shared vbp undisturbed
+xmp_tail tail_source vbp vdda vdda sg13_hv_pmos w=10u l=2u
+xmp_enable_tail tail output_enable_b tail_source vdda sg13_hv_pmos w=4u l=0.4u
 
 * input pair in its own well, narrow so that its gate charge, which the floating bus shares
 * when a read closes, stays small, and so that the doubled tail keeps the ugf near 5 mhz
@@ -19,7 +17,8 @@ xmn_mirror2 stage1 mirror vssa vssa sg13_hv_nmos w=2u l=3u
 * second stage, short l keeps its gate load and the output pole low and high
 xmn_out out stage1 vssa vssa sg13_hv_nmos w=20u l=1u ng=4
 * 25 ua source, 2.5x the bias diode
-xmp_load out bias vdda vdda sg13_hv_pmos w=25u l=2u ng=5
+xmp_load load_source vbp vdda vdda sg13_hv_pmos w=25u l=2u ng=5
+xmp_enable_load out output_enable_b load_source vdda sg13_hv_pmos w=10u l=0.4u ng=2
 
 * miller compensation, 1.35 pF
 xr_zero stage1 zero vssa rppd w=1u l=10u
