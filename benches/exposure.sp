@@ -22,13 +22,13 @@ xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
 * pattern charge 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8 pC, flowing through each whole 1 us frame
-isignal 0 in pwl(0 0 25.9016u 0 25.9116u 0.2u 27.0216u 0.2u 27.0316u 0 27.1216u 0 27.1316u 1.4u 28.2416u 1.4u
-+ 28.2516u 0 28.3416u 0 28.3516u 0.6u 29.4616u 0.6u 29.4716u 0 29.5616u 0 29.5716u 1.0u 30.6816u 1.0u
-+ 30.6916u 0 32.0016u 0 32.0116u 1.2u 33.1216u 1.2u 33.1316u 0 33.2216u 0 33.2316u 0.4u 34.3416u 0.4u
-+ 34.3516u 0 34.4416u 0 34.4516u 0.8u 35.5616u 0.8u 35.5716u 0)
+isignal 0 in pwl(0 0 25.8967u 0 25.9067u 0.2u 27.0167u 0.2u 27.0267u 0 27.1167u 0 27.1267u 1.4u 28.2367u 1.4u
++ 28.2467u 0 28.3367u 0 28.3467u 0.6u 29.4567u 0.6u 29.4667u 0 29.5567u 0 29.5667u 1.0u 30.6767u 1.0u
++ 30.6867u 0 31.9967u 0 32.0067u 1.2u 33.1167u 1.2u 33.1267u 0 33.2167u 0 33.2267u 0.4u 34.3367u 0.4u
++ 34.3467u 0 34.4367u 0 34.4467u 0.8u 35.5567u 0.8u 35.5667u 0)
 
 * sequencer: dark exposure at 1 us, readout at 13.8 us, pattern exposure at 23 us, readout at 35.8 us
-* 1 us frames keep the run under 3 min; frame k's reset opens 3.0116 + 1.22 (k - 1) us after its start pulse
+* 1 us frames keep the run under 3 min; frame k's reset opens 3.0067 + 1.22 (k - 1) us after its start pulse
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
 vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0
 + 23u 0 23.002u {vddl} 23.04u {vddl} 23.042u 0)
