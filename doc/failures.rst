@@ -42,3 +42,6 @@ Read after a full-scale read
 
 vref after kick
   At fs_hot the 10 uA vref follower was still slewing the 6 pF filter when a 1 us kick ended, so vref started 1.9 mV short and crept up through the 4 us filter. At ff_hot the last 48 uV took until 2.8 us after wake. A 30 uA kick boost of the follower tail settled faster but moved the follower's offset by 0.9 mV, which the filter then had to carry back. The kick now lasts 100 cycles (2 us) of the 150-cycle wake, and bias_wake settles within 1.6 to 2.0 us at every corner. The bus follower is fed from the follower output ahead of the filter, so bus resets no longer move vref by 65 to 90 uV.
+
+Sleep entry at the end of an exposure
+  The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) one cycle ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. The exposure deck also leaves abstol at its default, with which the sleep entry converged where abstol=1e-11 did not.

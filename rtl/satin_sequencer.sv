@@ -32,7 +32,8 @@ module satin_sequencer (
         BUS_RESET,
         READ_GAP,
         READ,
-        READ_OPEN
+        READ_OPEN,
+        SETTLE
     } phase_t;
 
     phase_t phase, phase_next;
@@ -69,7 +70,7 @@ module satin_sequencer (
             STORE_OPEN: begin
                 count_next = 8'd0;
                 if (slot == 3'd7)
-                    phase_next = ASLEEP;
+                    phase_next = SETTLE;
                 else
                     phase_next = RESET_CLOSE;
             end
@@ -105,11 +106,18 @@ module satin_sequencer (
             READ_OPEN: begin
                 count_next = 8'd0;
                 if (slot == 3'd7)
-                    phase_next = ASLEEP;
+                    phase_next = SETTLE;
                 else begin
                     phase_next = BUS_RESET;
                     slot_next = slot + 3'd1;
                 end
+            end
+            // reset and bus_reset close a cycle ahead of sleep, so that the OTA and the buffer
+            // are still biased when the channel's nodes are tied together
+            SETTLE: begin
+                phase_next = ASLEEP;
+                count_next = 8'd0;
+                slot_next = 3'd0;
             end
             default: begin
                 phase_next = ASLEEP;
