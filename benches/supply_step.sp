@@ -1,0 +1,153 @@
+satin-frame supply_step: pedestal shift for a 100 mV, 5 ns analog-rail step during integration
+.include ../cells/satin_channel.spice
+.include ../cells/satin_level_shifter.spice
+.include ../cells/satin_bias.spice
+.include ../cells/satin_integrator.spice
+.include ../cells/satin_storage.spice
+.include ../cells/satin_buffer.spice
+.include satin_fixture.spice
+
+* rails through 1 ohm, vdda steps down at 10.92 us and back up at 16.84 us
+vdda_source vdda_s 0 pwl(0 {vdd} 10.92u {vdd} 10.925u {vdd - 0.1}
++ 16.84u {vdd - 0.1} 16.845u {vdd})
+rdda vdda_s vdda 1
+vddl_source vddl_s 0 {vddl}
+rddl vddl_s vddl 1
+
+* channel, detector, iref and column
+xchannel in out iref vdda 0 vddl
++ sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
++ read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable satin_channel
+xdetector in 0 satin_detector
+xiref iref irail satin_iref_source
+ccolumn out 0 2p
+
+* controls, wake at 1 us, every frame in slot 1 and read at once
+* output_enable rises 300 ns before bus_reset opens, so that the column buffer has settled
+* on the reset bus when read1 closes
+* frames: 1.0 pC, reference, step down, next, step up, next
+* the frame after a falling step is the reference of the rising one
+* the 1.0 pC frame takes the first read after wake, whose column starts from its sleep level
+va_sleep a_sleep 0 pwl(0 {vddl} 1u {vddl} 1.001u 0)
+va_kick a_kick 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
+va_reset a_reset 0 pwl(0 {vddl} 4u {vddl} 4.001u 0 6.02u 0 6.021u {vddl} 6.96u {vddl} 6.961u 0
++ 8.98u 0 8.981u {vddl} 9.92u {vddl} 9.921u 0 11.94u 0 11.941u {vddl} 12.88u {vddl} 12.881u 0
++ 14.9u 0 14.901u {vddl} 15.84u {vddl} 15.841u 0 17.86u 0 17.861u {vddl} 18.8u {vddl} 18.801u 0
++ 20.82u 0 20.821u {vddl})
+va_store1 a_store1 0 pwl(0 0 3.82u 0 3.821u {vddl} 6u {vddl} 6.001u 0 6.78u 0 6.781u {vddl}
++ 8.96u {vddl} 8.961u 0 9.74u 0 9.741u {vddl} 11.92u {vddl} 11.921u 0 12.7u 0 12.701u {vddl}
++ 14.88u {vddl} 14.881u 0 15.66u 0 15.661u {vddl} 17.84u {vddl} 17.841u 0 18.62u 0 18.621u {vddl}
++ 20.8u {vddl} 20.801u 0)
+va_read1 a_read1 0 pwl(0 0 6.36u 0 6.361u {vddl} 6.76u {vddl} 6.761u 0 9.32u 0 9.321u {vddl}
++ 9.72u {vddl} 9.721u 0 12.28u 0 12.281u {vddl} 12.68u {vddl} 12.681u 0 15.24u 0 15.241u {vddl}
++ 15.64u {vddl} 15.641u 0 18.2u 0 18.201u {vddl} 18.6u {vddl} 18.601u 0 21.16u 0 21.161u {vddl}
++ 21.56u {vddl} 21.561u 0)
+va_bus_reset a_bus_reset 0 pwl(0 {vddl} 6.34u {vddl} 6.341u 0 6.78u 0 6.781u {vddl} 9.3u {vddl}
++ 9.301u 0 9.74u 0 9.741u {vddl} 12.26u {vddl} 12.261u 0 12.7u 0 12.701u {vddl} 15.22u {vddl}
++ 15.221u 0 15.66u 0 15.661u {vddl} 18.18u {vddl} 18.181u 0 18.62u 0 18.621u {vddl} 21.14u {vddl}
++ 21.141u 0 21.58u 0 21.581u {vddl})
+va_output_enable a_output_enable 0 pwl(0 0 6.04u 0 6.041u {vddl} 6.78u {vddl} 6.781u 0 9u 0
++ 9.001u {vddl} 9.74u {vddl} 9.741u 0 11.96u 0 11.961u {vddl} 12.7u {vddl} 12.701u 0 14.92u 0
++ 14.921u {vddl} 15.66u {vddl} 15.661u 0 17.88u 0 17.881u {vddl} 18.62u {vddl} 18.621u 0 20.84u 0
++ 20.841u {vddl} 21.58u {vddl} 21.581u 0)
+
+xb_sleep sleep a_sleep vddl 0 sg13g2_buf_1
+xb_kick kick a_kick vddl 0 sg13g2_buf_1
+xb_reset reset a_reset vddl 0 sg13g2_buf_1
+xb_store1 store1 a_store1 vddl 0 sg13g2_buf_1
+xb_store2 store2 0 vddl 0 sg13g2_buf_1
+xb_store3 store3 0 vddl 0 sg13g2_buf_1
+xb_store4 store4 0 vddl 0 sg13g2_buf_1
+xb_store5 store5 0 vddl 0 sg13g2_buf_1
+xb_store6 store6 0 vddl 0 sg13g2_buf_1
+xb_store7 store7 0 vddl 0 sg13g2_buf_1
+xb_store8 store8 0 vddl 0 sg13g2_buf_1
+xb_read1 read1 a_read1 vddl 0 sg13g2_buf_1
+xb_read2 read2 0 vddl 0 sg13g2_buf_1
+xb_read3 read3 0 vddl 0 sg13g2_buf_1
+xb_read4 read4 0 vddl 0 sg13g2_buf_1
+xb_read5 read5 0 vddl 0 sg13g2_buf_1
+xb_read6 read6 0 vddl 0 sg13g2_buf_1
+xb_read7 read7 0 vddl 0 sg13g2_buf_1
+xb_read8 read8 0 vddl 0 sg13g2_buf_1
+xb_bus_reset bus_reset a_bus_reset vddl 0 sg13g2_buf_1
+xb_output_enable output_enable a_output_enable vddl 0 sg13g2_buf_1
+
+* 0.5 uA through the whole 2 us frame gives 1.0 pC
+* it starts as reset opens, because current through the closed reset switch would offset the frame
+isignal 0 in pwl(0 0 4u 0 4.001u 0.5u 6.02u 0.5u 6.021u 0)
+
+* held nodes start at a full-scale level, so that precharge is exercised
+.ic v(xchannel.xstorage.held1)=0.75 v(xchannel.xstorage.held2)=0.75 v(xchannel.xstorage.held3)=0.75
++ v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
++ v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
+
+* rshunt 1e15, because 1e12 draws 1.5 pA from a held node at 1.5 V
+.options method=gear rshunt=1e15 abstol=1e-11 reltol=1e-5
+
+.control
+set num_threads=1
+save out
+tran 1n 21.6u 0 50n
+
+let ok = 1
+let time_end = time[length(time) - 1]
+if time_end < 21.59u
+  echo "supply_step: the transient stopped at $&time_end s"
+  let ok = 0
+end
+
+* column at the end of each read
+let read_charge = -100
+meas tran read_charge find v(out) at=6.758u
+let read_reference_down = -100
+meas tran read_reference_down find v(out) at=9.718u
+let read_step_down = -100
+meas tran read_step_down find v(out) at=12.678u
+let read_next_down = -100
+meas tran read_next_down find v(out) at=15.638u
+let read_step_up = -100
+meas tran read_step_up find v(out) at=18.598u
+let read_next_up = -100
+meas tran read_next_up find v(out) at=21.558u
+if read_charge < -99 or read_reference_down < -99 or read_step_down < -99 or read_next_down < -99 or read_step_up < -99 or read_next_up < -99
+  let ok = 0
+end
+
+* gain from the 1.0 pC frame, holes pull the column down
+if ok > 0
+  let gain_mv_per_pc = 1000 * (read_charge - read_reference_down)
+  if gain_mv_per_pc > -200 or gain_mv_per_pc < -1000
+    echo "supply_step: gain out of range, $&gain_mv_per_pc mV/pC"
+    let ok = 0
+  end
+end
+
+if ok > 0
+  let step_down_fc = 1e6 * (read_step_down - read_reference_down) / gain_mv_per_pc
+  let next_down_fc = 1e6 * (read_next_down - read_reference_down) / gain_mv_per_pc
+  let step_up_fc = 1e6 * (read_step_up - read_next_down) / gain_mv_per_pc
+  let next_up_fc = 1e6 * (read_next_up - read_next_down) / gain_mv_per_pc
+  let pedestal_shift_fc = abs(step_down_fc)
+  if abs(next_down_fc) > pedestal_shift_fc
+    let pedestal_shift_fc = abs(next_down_fc)
+  end
+  if abs(step_up_fc) > pedestal_shift_fc
+    let pedestal_shift_fc = abs(step_up_fc)
+  end
+  if abs(next_up_fc) > pedestal_shift_fc
+    let pedestal_shift_fc = abs(next_up_fc)
+  end
+  let reference_mv = 1000 * read_reference_down
+  echo "reference_mv = $&reference_mv"
+  echo "gain_mv_per_pc = $&gain_mv_per_pc"
+  echo "step_down_fc = $&step_down_fc"
+  echo "next_down_fc = $&next_down_fc"
+  echo "step_up_fc = $&step_up_fc"
+  echo "next_up_fc = $&next_up_fc"
+  echo "pedestal_shift_fc = $&pedestal_shift_fc"
+else
+  echo "supply_step: a measure failed, no figure"
+end
+.endc
+.end
