@@ -1,0 +1,140 @@
+satin-frame ramp_1us: endpoint-line INL over 0 to 1.4 pC in 1 us frames
+.include ../cells/satin_channel.spice
+.include ../cells/satin_level_shifter.spice
+.include ../cells/satin_bias.spice
+.include ../cells/satin_integrator.spice
+.include ../cells/satin_storage.spice
+.include ../cells/satin_buffer.spice
+.include satin_fixture.spice
+
+* rails through 1 ohm
+vdda_source vdda_s 0 {vdd}
+rdda vdda_s vdda 1
+vddl_source vddl_s 0 {vddl}
+rddl vddl_s vddl 1
+
+* channel, detector, iref and column
+xchannel in out iref vdda 0 vddl
++ sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
++ read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable satin_channel
+xdetector in 0 satin_detector
+xiref iref irail satin_iref_source
+ccolumn out 0 2p
+
+* ramp 0, 0.2 ... 1.4 pC, flowing through each whole 1 us frame
+isignal 0 in pwl(0 0 27.1266u 0 27.1366u 0.2u 28.3266u 0.2u 28.3366u 0 28.3466u 0 28.3566u 0.4u 29.5466u 0.4u
++ 29.5566u 0 29.5666u 0 29.5766u 0.6u 30.7666u 0.6u 30.7766u 0 30.7866u 0 30.7966u 0.8u 31.9866u 0.8u
++ 31.9966u 0 32.0066u 0 32.0166u 1u 33.2066u 1u 33.2166u 0 33.2266u 0 33.2366u 1.2u 34.4266u 1.2u 34.4366u 0
++ 34.4466u 0 34.4566u 1.4u 35.6466u 1.4u 35.6566u 0)
+
+* sequencer: dark exposure at 1 us, ramp at 23 us, each read back at once
+* frame k's reset opens near 3.01 + 1.22 (k - 1) us after its start pulse
+vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
+vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 23u 0 23.002u {vddl} 23.04u {vddl} 23.042u 0)
+vstart_readout start_readout 0 pwl(0 0 13.8u 0 13.802u {vddl} 13.84u {vddl} 13.842u 0 35.8u 0 35.802u {vddl} 35.84u {vddl} 35.842u 0)
+vhigh high 0 {vddl}
+* frame_cycles = 50
+xcontrols reset_n start_exposure start_readout 0
++ 0 0 high high 0 0 high 0 vddl
++ sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
++ read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable sample
++ satin_sequenced_controls
+
+* held nodes start at a full-scale level, so that precharge is exercised
+.ic v(xchannel.xstorage.held1)=0.75 v(xchannel.xstorage.held2)=0.75 v(xchannel.xstorage.held3)=0.75
++ v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
++ v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
+
+.options method=gear rshunt=1e12 xtrtol=7
+
+.control
+set num_threads=1
+save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
+* the run stops 10 ns after the last read, short of the sleep edge, where the step size has collapsed
+tran 1n 44.72u 0 10n
+
+* integration window of every frame
+* the cosim places control edges up to a few tens of ns off the clock, so charge is the current times the window
+* that each frame really had, and a window more than 50 ns off the signal's timing fails the run
+let ok = 1
+compose exposure_start values 1e-6 23e-6
+compose current values 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0.2e-6 0.4e-6 0.6e-6 0.8e-6 1e-6 1.2e-6 1.4e-6
+compose early values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+let charge_pc = vector(16)
+let e = 0
+while e < 2
+  let j = 0
+  while j < 8
+    let index = 8 * e + j
+    let edge = index + 1
+    let slot = j + 1
+    let count = e + 1
+    let expected = exposure_start[e] + 3.0116e-6 + 1.22e-6 * j
+    let topen = -1
+    let tstore = -1
+    meas tran topen when v(reset)=0.6 fall=$&edge
+    meas tran tstore when v(store$&slot)=0.6 fall=$&count
+    if abs(topen - expected) > 50n
+      echo "reset edge $&edge at $&topen s, expected $&expected s"
+      let ok = 0
+    end
+    if abs(tstore - expected - 1e-6) > 50n
+      echo "store$&slot edge $&count at $&tstore s, expected $&expected s plus the frame"
+      let ok = 0
+    end
+    if early[index] > 0
+      let charge_pc[index] = 1e12 * current[index] * (expected + 0.7e-6 - topen)
+    else
+      let charge_pc[index] = 1e12 * current[index] * (tstore - topen)
+    end
+    let j = j + 1
+  end
+  let e = e + 1
+end
+
+* column at the end of each read
+let reads = vector(16)
+let k = 0
+while k < 16
+  let edge = k + 1
+  let tsample = -1
+  meas tran tsample when v(sample)=0.6 fall=$&edge
+  if tsample < 0
+    let ok = 0
+  else
+    let tread = tsample - 2n
+    let vread = -100
+    meas tran vread find v(out) at=$&tread
+    if vread < -99
+      let ok = 0
+    else
+      let reads[k] = vread
+    end
+  end
+  let k = k + 1
+end
+
+* pedestal subtraction and endpoint line
+if ok > 0
+  let ramp_delta = reads[8,15] - reads[0,7]
+  let ramp_charge = charge_pc[8,15]
+  let slope = (ramp_delta[7] - ramp_delta[0]) / (ramp_charge[7] - ramp_charge[0])
+  let full_scale = abs(slope) * 1.4
+  if full_scale < 0.1
+    echo "ramp full scale below 100 mV, no figure"
+    let ok = 0
+  end
+end
+
+if ok > 0
+  let line = ramp_delta[0] + slope * (ramp_charge - ramp_charge[0])
+  let ramp_error = 100 * abs(ramp_delta - line) / full_scale
+  let inl_pct = vecmax(ramp_error)
+  let gain_mv_per_pc = 1000 * slope
+  echo "gain_mv_per_pc = $&gain_mv_per_pc"
+  echo "inl_pct = $&inl_pct"
+else
+  echo "reads missing or misplaced, no figure"
+end
+.endc
+.end
