@@ -23,7 +23,10 @@ module satin_bench_sequencer (
     );
 
     // hold_awake keeps the bias up ahead of an exposure, for a settled-pedestal reference
-    assign controls = {sleep & ~hold_awake, kick & ~hold_awake, reset, store, read,
-                       bus_reset, output_enable, sample, busy};
+    // sleep, reset and bus_reset leave inverted and the fixture turns them back with sg13g2_inv_1,
+    // because d_cosim holds every output at 0 until the sequencer runs, and the operating
+    // point must then be the asleep state
+    assign controls = {~(sleep & ~hold_awake), kick & ~hold_awake, ~reset, store, read,
+                       ~bus_reset, output_enable, sample, busy};
 
 endmodule

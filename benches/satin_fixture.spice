@@ -16,7 +16,11 @@ xout iref diode irail irail sg13_hv_pmos w=10u l=2u
 .ends
 
 * sequencer in the loop, its outputs bridged with explicit edges into sg13g2_buf_1 on vddl
-.model satin_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/satin_bench_sequencer.vvp"]
+* the Verilog runs on a 10 ns unit and sees each clock edge 5 ns late, so outputs are sent with a
+* 6 ns delay, which lands them 1 ns after the edge; a delay shorter than 5 ns would make d_cosim
+* cut the analog step back into the past, and ngspice then stops with 'timestep too small'
+.model satin_sequencer_cosim d_cosim simulation="ivlng" delay=6n
++ sim_args=["$ROOT/build/benches/satin_bench_sequencer.vvp"]
 .model satin_to_digital adc_bridge in_low=0.3 in_high=0.6 rise_delay=10p fall_delay=10p
 .model satin_clock d_source input_file="$ROOT/build/benches/satin_clock.txt"
 .model satin_to_vddl dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
@@ -31,17 +35,17 @@ ain [reset_n start_exposure start_readout hold_awake fc7 fc6 fc5 fc4 fc3 fc2 fc1
 + [d_reset_n d_start_exposure d_start_readout d_hold_awake d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0]
 + satin_to_digital
 aseq [d_clock d_reset_n d_start_exposure d_start_readout d_hold_awake d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0]
-+ [d_sleep d_kick d_reset d_store8 d_store7 d_store6 d_store5 d_store4 d_store3 d_store2 d_store1
-+ d_read8 d_read7 d_read6 d_read5 d_read4 d_read3 d_read2 d_read1 d_bus_reset d_output_enable d_sample d_busy]
++ [d_sleep_b d_kick d_reset_b d_store8 d_store7 d_store6 d_store5 d_store4 d_store3 d_store2 d_store1
++ d_read8 d_read7 d_read6 d_read5 d_read4 d_read3 d_read2 d_read1 d_bus_reset_b d_output_enable d_sample d_busy]
 + satin_sequencer_cosim
-aout [d_sleep d_kick d_reset d_store1 d_store2 d_store3 d_store4 d_store5 d_store6 d_store7 d_store8
-+ d_read1 d_read2 d_read3 d_read4 d_read5 d_read6 d_read7 d_read8 d_bus_reset d_output_enable d_sample]
-+ [a_sleep a_kick a_reset a_store1 a_store2 a_store3 a_store4 a_store5 a_store6 a_store7 a_store8
-+ a_read1 a_read2 a_read3 a_read4 a_read5 a_read6 a_read7 a_read8 a_bus_reset a_output_enable sample]
+aout [d_sleep_b d_kick d_reset_b d_store1 d_store2 d_store3 d_store4 d_store5 d_store6 d_store7 d_store8
++ d_read1 d_read2 d_read3 d_read4 d_read5 d_read6 d_read7 d_read8 d_bus_reset_b d_output_enable d_sample]
++ [a_sleep_b a_kick a_reset_b a_store1 a_store2 a_store3 a_store4 a_store5 a_store6 a_store7 a_store8
++ a_read1 a_read2 a_read3 a_read4 a_read5 a_read6 a_read7 a_read8 a_bus_reset_b a_output_enable sample]
 + satin_to_vddl
-xb_sleep sleep a_sleep vddl 0 sg13g2_buf_1
+xb_sleep sleep a_sleep_b vddl 0 sg13g2_inv_1
 xb_kick kick a_kick vddl 0 sg13g2_buf_1
-xb_reset reset a_reset vddl 0 sg13g2_buf_1
+xb_reset reset a_reset_b vddl 0 sg13g2_inv_1
 xb_store1 store1 a_store1 vddl 0 sg13g2_buf_1
 xb_store2 store2 a_store2 vddl 0 sg13g2_buf_1
 xb_store3 store3 a_store3 vddl 0 sg13g2_buf_1
@@ -58,6 +62,6 @@ xb_read5 read5 a_read5 vddl 0 sg13g2_buf_1
 xb_read6 read6 a_read6 vddl 0 sg13g2_buf_1
 xb_read7 read7 a_read7 vddl 0 sg13g2_buf_1
 xb_read8 read8 a_read8 vddl 0 sg13g2_buf_1
-xb_bus_reset bus_reset a_bus_reset vddl 0 sg13g2_buf_1
+xb_bus_reset bus_reset a_bus_reset_b vddl 0 sg13g2_inv_1
 xb_output_enable output_enable a_output_enable vddl 0 sg13g2_buf_1
 .ends
