@@ -35,7 +35,7 @@ Keeper gate coupling
   The keeper's 200 um long PMOS was also its sleep switch. At wake its gate edge coupled through the channel charge into the keep node and lifted it to 4.5 V, above vdda, and the exposure transient stopped 10 ns later with 'timestep too small'. A small switch at the rail now turns the keeper off, and the long device keeps its gate on vssa.
 
 Sequencer time in the cosimulation
-  With the 50 MHz clock inside the Icarus process, the controls left at whatever time ngspice next called the cosimulation, up to one time step late (read strobes spaced 537 and 546 ns instead of 540 ns), and each step that ngspice rejected after the Verilog had advanced printed 'time reversal in Icarus Shim VPI', which makes the run void. The clock is now a d_osc event source, so ngspice stops on every edge and the controls leave on time. The Verilog time unit is 10 ns, the largest rollback that the shim tolerates, and no step can exceed the 10 ns between clock edges.
+  With the 50 MHz clock inside the Icarus process, the controls left at whatever time ngspice next called the cosimulation, up to one time step late (read strobes spaced 537 and 546 ns instead of 540 ns), and each step that ngspice rejected after the Verilog had advanced printed 'time reversal in Icarus Shim VPI', which makes the run void. A d_osc clock then drifted by up to 25 ns over a record, and a clock on the 10 ns grid left the Verilog one unit behind some edges through rounding, so frame periods varied by up to 20 ns. The clock is now a d_source file with edges 5 ns off the grid, the Verilog time unit is 10 ns, the largest rollback that the shim tolerates, and no analog step can exceed the 10 ns between clock edges.
 
 Read after a full-scale read
   A 1.5 V held level read after a 0.75 V one came out 22 mV high (the exposure deck cut to one readout of held levels set by .ic, schematic, tt). The buffer was still slewing back from the previous read when the read switch closed, because its 5 uA tail slewed the 1.35 pF Miller capacitor at 3.7 V/us and the bus reset lasted 100 ns. As it settled, the charge of its 40 um input pair gates moved onto the floating bus and held node. The tail is now 10 uA, the pair 10 um wide (unity-gain frequency 5.3 MHz, phase margin 70 deg in buffer_loop at tt), and the bus reset lasts 15 cycles, so the read slot is 37 cycles. In the same readout-only deck the eight reads of a stored pattern now lie within 0.3 mV of a straight line through their held levels.
@@ -45,3 +45,6 @@ vref after kick
 
 Sleep entry at the end of an exposure
   The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) one cycle ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. The exposure deck also leaves abstol at its default, with which the sleep entry converged where abstol=1e-11 did not.
+
+Cosimulation output delay
+  With d_cosim's default 1 ns output delay, and later with 6 ns, the exposure transient stopped with 'timestep too small' at a control edge (reset close, sleep, output_enable) at one corner or another, in a different place for each set of tolerances. d_cosim runs the Verilog only after an analog step has been accepted, and when the step after a clock edge was longer than the delay, it placed a breakpoint back in the past and the step collapsed. The clock edges are 10 ns apart, so no step after an edge exceeds 10 ns, and an 11 ns delay lets every output through directly. The exposure then completed at all five corners.
