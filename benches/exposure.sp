@@ -22,18 +22,18 @@ xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
 * pattern charge 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8 pC, flowing through each whole 1 us frame
-isignal 0 in pwl(0 0 25.8967u 0 25.9067u 0.2u 27.0167u 0.2u 27.0267u 0 27.1167u 0 27.1267u 1.4u 28.2367u 1.4u
-+ 28.2467u 0 28.3367u 0 28.3467u 0.6u 29.4567u 0.6u 29.4667u 0 29.5567u 0 29.5667u 1.0u 30.6767u 1.0u
-+ 30.6867u 0 31.9967u 0 32.0067u 1.2u 33.1167u 1.2u 33.1267u 0 33.2167u 0 33.2267u 0.4u 34.3367u 0.4u
-+ 34.3467u 0 34.4367u 0 34.4467u 0.8u 35.5567u 0.8u 35.5667u 0)
+isignal 0 in pwl(0 0 26.2967u 0 26.3067u 0.2u 27.4167u 0.2u 27.4267u 0 27.5167u 0 27.5267u 1.4u 28.6367u 1.4u
++ 28.6467u 0 28.7367u 0 28.7467u 0.6u 29.8567u 0.6u 29.8667u 0 29.9567u 0 29.9667u 1u 31.0767u 1u
++ 31.0867u 0 32.3967u 0 32.4067u 1.2u 33.5167u 1.2u 33.5267u 0 33.6167u 0 33.6267u 0.4u 34.7367u 0.4u
++ 34.7467u 0 34.8367u 0 34.8467u 0.8u 35.9567u 0.8u 35.9667u 0)
 
-* sequencer: dark exposure at 1 us, readout at 13.8 us, pattern exposure at 23 us, readout at 35.8 us
-* 1 us frames keep the run under 3 min; frame k's reset opens 3.0067 + 1.22 (k - 1) us after its start pulse
+* sequencer: dark exposure at 1 us, readout at 14 us, pattern exposure at 23.4 us, readout at 36.4 us
+* 1 us frames keep the run under 3 min; frame k's reset opens 3.0067 + 1.22 (k - 1) us after its start pulse, and each phase ends 0.3 us after its last frame or read
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
 vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0
-+ 23u 0 23.002u {vddl} 23.04u {vddl} 23.042u 0)
-vstart_readout start_readout 0 pwl(0 0 13.8u 0 13.802u {vddl} 13.84u {vddl} 13.842u 0
-+ 35.8u 0 35.802u {vddl} 35.84u {vddl} 35.842u 0)
++ 23.4u 0 23.402u {vddl} 23.44u {vddl} 23.442u 0)
+vstart_readout start_readout 0 pwl(0 0 14u 0 14.002u {vddl} 14.04u {vddl} 14.042u 0
++ 36.4u 0 36.402u {vddl} 36.44u {vddl} 36.442u 0)
 vhigh high 0 {vddl}
 * frame_cycles = 50
 xcontrols reset_n start_exposure start_readout 0
@@ -52,7 +52,7 @@ xcontrols reset_n start_exposure start_readout 0
 .control
 set num_threads=1
 save out sample in xchannel.integrator_out xchannel.bus xchannel.vref xchannel.vref_bus
-tran 1n 45u 0 10n
+tran 1n 45.5u 0 10n
 
 * column at the end of each read, dark reads first
 let reads = vector(16)

@@ -22,17 +22,17 @@ xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
 * 1.0 pC flowing through each whole 2 us frame
-isignal 0 in pwl(0 0 33.9066u 0 33.9166u 0.5u 36.1066u 0.5u 36.1166u 0 36.1266u 0 36.1366u 0.5u 38.3266u 0.5u
-+ 38.3366u 0 38.3466u 0 38.3566u 0.5u 40.5466u 0.5u 40.5566u 0 40.5666u 0 40.5766u 0.5u 42.7666u 0.5u
-+ 42.7766u 0 42.7866u 0 42.7966u 0.5u 44.9866u 0.5u 44.9966u 0 45.0066u 0 45.0166u 0.5u 47.2066u 0.5u
-+ 47.2166u 0 47.2266u 0 47.2366u 0.5u 49.4266u 0.5u 49.4366u 0 49.4466u 0 49.4566u 0.5u 51.6466u 0.5u
-+ 51.6566u 0)
+isignal 0 in pwl(0 0 34.3066u 0 34.3166u 0.5u 36.5066u 0.5u 36.5166u 0 36.5266u 0 36.5366u 0.5u 38.7266u 0.5u
++ 38.7366u 0 38.7466u 0 38.7566u 0.5u 40.9466u 0.5u 40.9566u 0 40.9666u 0 40.9766u 0.5u 43.1666u 0.5u
++ 43.1766u 0 43.1866u 0 43.1966u 0.5u 45.3866u 0.5u 45.3966u 0 45.4066u 0 45.4166u 0.5u 47.6066u 0.5u
++ 47.6166u 0 47.6266u 0 47.6366u 0.5u 49.8266u 0.5u 49.8366u 0 49.8466u 0 49.8566u 0.5u 52.0466u 0.5u
++ 52.0566u 0)
 
-* sequencer: dark exposure at 1 us, flat exposure at 31 us, each read back at once
+* sequencer: dark exposure at 1 us, flat exposure at 31.4 us, each read back at once
 * frame k's reset opens near 3.01 + 2.22 (k - 1) us after its start pulse
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
-vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 31u 0 31.002u {vddl} 31.04u {vddl} 31.042u 0)
-vstart_readout start_readout 0 pwl(0 0 21.8u 0 21.802u {vddl} 21.84u {vddl} 21.842u 0 51.8u 0 51.802u {vddl} 51.84u {vddl} 51.842u 0)
+vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 31.4u 0 31.402u {vddl} 31.44u {vddl} 31.442u 0)
+vstart_readout start_readout 0 pwl(0 0 22u 0 22.002u {vddl} 22.04u {vddl} 22.042u 0 52.4u 0 52.402u {vddl} 52.44u {vddl} 52.442u 0)
 vhigh high 0 {vddl}
 * frame_cycles = 100
 xcontrols reset_n start_exposure start_readout 0
@@ -51,14 +51,14 @@ xcontrols reset_n start_exposure start_readout 0
 .control
 set num_threads=1
 save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
-* the run stops 10 ns after the last read, short of the sleep edge, where the step size has collapsed
-tran 1n 60.72u 0 10n
+* the run stops 10 ns after the last read
+tran 1n 61.32u 0 10n
 
 * integration window of every frame
 * the cosim places control edges up to a few tens of ns off the clock, so charge is the current times the window
 * that each frame really had, and a window more than 50 ns off the signal's timing fails the run
 let ok = 1
-compose exposure_start values 1e-6 31e-6
+compose exposure_start values 1e-6 31.4e-6
 compose current values 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0.5e-6 0.5e-6 0.5e-6 0.5e-6 0.5e-6 0.5e-6 0.5e-6 0.5e-6
 compose early values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 let charge_pc = vector(16)

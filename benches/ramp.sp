@@ -23,22 +23,22 @@ ccolumn out 0 2p
 
 * ramp 0, 0.2 ... 1.4 pC, then 1.4 pC in slots 1 to 7 and dark in slot 8
 * slots 2, 4 and 6 of the last exposure end their charge 300 ns before the store opens, at 1.4 pC / 1.7 us
-isignal 0 in pwl(0 0 36.1266u 0 36.1366u 0.1u 38.3266u 0.1u 38.3366u 0 38.3466u 0 38.3566u 0.2u 40.5466u 0.2u
-+ 40.5566u 0 40.5666u 0 40.5766u 0.3u 42.7666u 0.3u 42.7766u 0 42.7866u 0 42.7966u 0.4u 44.9866u 0.4u
-+ 44.9966u 0 45.0066u 0 45.0166u 0.5u 47.2066u 0.5u 47.2166u 0 47.2266u 0 47.2366u 0.6u 49.4266u 0.6u
-+ 49.4366u 0 49.4466u 0 49.4566u 0.7u 51.6466u 0.7u 51.6566u 0 63.9066u 0 63.9166u 0.7u 66.1066u 0.7u
-+ 66.1166u 0 66.1266u 0 66.1366u 0.823529u 67.9266u 0.823529u 67.9366u 0 68.3466u 0 68.3566u 0.7u
-+ 70.5466u 0.7u 70.5566u 0 70.5666u 0 70.5766u 0.823529u 72.3666u 0.823529u 72.3766u 0 72.7866u 0
-+ 72.7966u 0.7u 74.9866u 0.7u 74.9966u 0 75.0066u 0 75.0166u 0.823529u 76.8066u 0.823529u 76.8166u 0
-+ 77.2266u 0 77.2366u 0.7u 79.4266u 0.7u 79.4366u 0)
+isignal 0 in pwl(0 0 36.5266u 0 36.5366u 0.1u 38.7266u 0.1u 38.7366u 0 38.7466u 0 38.7566u 0.2u 40.9466u 0.2u
++ 40.9566u 0 40.9666u 0 40.9766u 0.3u 43.1666u 0.3u 43.1766u 0 43.1866u 0 43.1966u 0.4u 45.3866u 0.4u
++ 45.3966u 0 45.4066u 0 45.4166u 0.5u 47.6066u 0.5u 47.6166u 0 47.6266u 0 47.6366u 0.6u 49.8266u 0.6u
++ 49.8366u 0 49.8466u 0 49.8566u 0.7u 52.0466u 0.7u 52.0566u 0 64.7066u 0 64.7166u 0.7u 66.9066u 0.7u
++ 66.9166u 0 66.9266u 0 66.9366u 0.823529u 68.7266u 0.823529u 68.7366u 0 69.1466u 0 69.1566u 0.7u
++ 71.3466u 0.7u 71.3566u 0 71.3666u 0 71.3766u 0.823529u 73.1666u 0.823529u 73.1766u 0 73.5866u 0
++ 73.5966u 0.7u 75.7866u 0.7u 75.7966u 0 75.8066u 0 75.8166u 0.823529u 77.6066u 0.823529u 77.6166u 0
++ 78.0266u 0 78.0366u 0.7u 80.2266u 0.7u 80.2366u 0)
 
-* sequencer: dark exposure at 1 us, ramp at 31 us, full and early at 61 us, each read back at once
+* sequencer: dark exposure at 1 us, ramp at 31.4 us, full and early at 61.8 us, each read back at once
 * frame k's reset opens near 3.01 + 2.22 (k - 1) us after its start pulse
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
-vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 31u 0 31.002u {vddl} 31.04u {vddl} 31.042u 0
-+ 61u 0 61.002u {vddl} 61.04u {vddl} 61.042u 0)
-vstart_readout start_readout 0 pwl(0 0 21.8u 0 21.802u {vddl} 21.84u {vddl} 21.842u 0 51.8u 0 51.802u {vddl} 51.84u {vddl} 51.842u 0
-+ 81.8u 0 81.802u {vddl} 81.84u {vddl} 81.842u 0)
+vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 31.4u 0 31.402u {vddl} 31.44u {vddl} 31.442u 0
++ 61.8u 0 61.802u {vddl} 61.84u {vddl} 61.842u 0)
+vstart_readout start_readout 0 pwl(0 0 22u 0 22.002u {vddl} 22.04u {vddl} 22.042u 0 52.4u 0 52.402u {vddl} 52.44u {vddl} 52.442u 0
++ 82.8u 0 82.802u {vddl} 82.84u {vddl} 82.842u 0)
 vhigh high 0 {vddl}
 * frame_cycles = 100
 xcontrols reset_n start_exposure start_readout 0
@@ -57,14 +57,14 @@ xcontrols reset_n start_exposure start_readout 0
 .control
 set num_threads=1
 save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
-* the run stops 10 ns after the last read, short of the sleep edge, where the step size has collapsed
-tran 1n 90.72u 0 10n
+* the run stops 10 ns after the last read
+tran 1n 91.72u 0 10n
 
 * integration window of every frame
 * the cosim places control edges up to a few tens of ns off the clock, so charge is the current times the window
 * that each frame really had, and a window more than 50 ns off the signal's timing fails the run
 let ok = 1
-compose exposure_start values 1e-6 31e-6 61e-6
+compose exposure_start values 1e-6 31.4e-6 61.8e-6
 compose current values 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0.1e-6 0.2e-6 0.3e-6 0.4e-6 0.5e-6 0.6e-6 0.7e-6 0.7e-6 0.823529e-6 0.7e-6 0.823529e-6 0.7e-6 0.823529e-6 0.7e-6 0e-6
 compose early values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 0
 let charge_pc = vector(24)

@@ -22,16 +22,16 @@ xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
 * ramp 0, 0.2 ... 1.4 pC, flowing through each whole 1 us frame
-isignal 0 in pwl(0 0 27.1266u 0 27.1366u 0.2u 28.3266u 0.2u 28.3366u 0 28.3466u 0 28.3566u 0.4u 29.5466u 0.4u
-+ 29.5566u 0 29.5666u 0 29.5766u 0.6u 30.7666u 0.6u 30.7766u 0 30.7866u 0 30.7966u 0.8u 31.9866u 0.8u
-+ 31.9966u 0 32.0066u 0 32.0166u 1u 33.2066u 1u 33.2166u 0 33.2266u 0 33.2366u 1.2u 34.4266u 1.2u 34.4366u 0
-+ 34.4466u 0 34.4566u 1.4u 35.6466u 1.4u 35.6566u 0)
+isignal 0 in pwl(0 0 27.5266u 0 27.5366u 0.2u 28.7266u 0.2u 28.7366u 0 28.7466u 0 28.7566u 0.4u 29.9466u 0.4u
++ 29.9566u 0 29.9666u 0 29.9766u 0.6u 31.1666u 0.6u 31.1766u 0 31.1866u 0 31.1966u 0.8u 32.3866u 0.8u
++ 32.3966u 0 32.4066u 0 32.4166u 1u 33.6066u 1u 33.6166u 0 33.6266u 0 33.6366u 1.2u 34.8266u 1.2u 34.8366u 0
++ 34.8466u 0 34.8566u 1.4u 36.0466u 1.4u 36.0566u 0)
 
-* sequencer: dark exposure at 1 us, ramp at 23 us, each read back at once
+* sequencer: dark exposure at 1 us, ramp at 23.4 us, each read back at once
 * frame k's reset opens near 3.01 + 1.22 (k - 1) us after its start pulse
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
-vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 23u 0 23.002u {vddl} 23.04u {vddl} 23.042u 0)
-vstart_readout start_readout 0 pwl(0 0 13.8u 0 13.802u {vddl} 13.84u {vddl} 13.842u 0 35.8u 0 35.802u {vddl} 35.84u {vddl} 35.842u 0)
+vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 23.4u 0 23.402u {vddl} 23.44u {vddl} 23.442u 0)
+vstart_readout start_readout 0 pwl(0 0 14u 0 14.002u {vddl} 14.04u {vddl} 14.042u 0 36.4u 0 36.402u {vddl} 36.44u {vddl} 36.442u 0)
 vhigh high 0 {vddl}
 * frame_cycles = 50
 xcontrols reset_n start_exposure start_readout 0
@@ -50,14 +50,14 @@ xcontrols reset_n start_exposure start_readout 0
 .control
 set num_threads=1
 save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
-* the run stops 10 ns after the last read, short of the sleep edge, where the step size has collapsed
-tran 1n 44.72u 0 10n
+* the run stops 10 ns after the last read
+tran 1n 45.32u 0 10n
 
 * integration window of every frame
 * the cosim places control edges up to a few tens of ns off the clock, so charge is the current times the window
 * that each frame really had, and a window more than 50 ns off the signal's timing fails the run
 let ok = 1
-compose exposure_start values 1e-6 23e-6
+compose exposure_start values 1e-6 23.4e-6
 compose current values 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0.2e-6 0.4e-6 0.6e-6 0.8e-6 1e-6 1.2e-6 1.4e-6
 compose early values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 let charge_pc = vector(16)

@@ -5,7 +5,7 @@ Buffer feedback polarity
   The first buffer netlist put fb on the pair's output side, which made positive feedback and railed the output at vdda. The pair gates were swapped so that fb sits on the mirror-diode side.
 
 Buffer bandwidth
-  A 4u/2u input pair gave a unity-gain frequency of 1.8 MHz, and the larger Miller capacitor this forced made settling slew-limited (0.2 to 0.3 mV error at 400 ns). A wide pair near weak inversion with a 1.35 pF Miller capacitor gives 5 MHz and 16 to 61 uV error.
+  A 4u/2u input pair gave a unity-gain frequency of 1.8 MHz, and the larger Miller capacitor this forced made settling slew-limited (0.2 to 0.3 mV error at 400 ns). A wide pair near weak inversion with a 1.35 pF Miller capacitor gave 5 MHz and 16 to 61 uV error (buffer_settle, schematic, five corners). The pair was later narrowed again (see Read after a full-scale read).
 
 Buffer bias filter
   An RC filter on the buffer's local bias gate lowered noise by about 5 uV and doubled the settling error at tt. It was dropped.
@@ -20,7 +20,7 @@ iref series switch
   The iref series switch was first wired gate to drain, so nothing conducted and the operating point fell back to a transient one. Its gate is now on sleep_b.
 
 vref kick
-  With a 20u/1u follower input pair (about 58 uS) vref was still 3 mV short when kick ended. An 80u/0.5u pair and 6 pF bring the tt error to -50 uV at 3 us.
+  With a 20u/1u follower input pair (about 58 uS) vref was still 3 mV short when kick ended. An 80u/0.5u pair and 6 pF brought the tt error to -50 uV at 3 us (bias_wake, schematic).
 
 Sequencer read slot
   The planned read slot (bus reset 5, gap 1, read 20 cycles) closed the next bus reset on the edge where the read switch opened. A gap cycle after each read makes the slot 27 cycles, so every hand-over breaks before it makes.
@@ -44,7 +44,16 @@ vref after kick
   At fs_hot the 10 uA vref follower was still slewing the 6 pF filter when a 1 us kick ended, so vref started 1.9 mV short and crept up through the 4 us filter. At ff_hot the last 48 uV took until 2.8 us after wake. A 30 uA kick boost of the follower tail settled faster but moved the follower's offset by 0.9 mV, which the filter then had to carry back. The kick now lasts 100 cycles (2 us) of the 150-cycle wake, and bias_wake settles within 1.6 to 2.0 us at every corner. The bus follower is fed from the follower output ahead of the filter, so bus resets no longer move vref by 65 to 90 uV.
 
 Sleep entry at the end of an exposure
-  The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) one cycle ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. The exposure deck also leaves abstol at its default, with which the sleep entry converged where abstol=1e-11 did not.
+  The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) one cycle ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. That alone did not end the failures, whose cause was in the cosimulation (see Cosimulation output delay).
 
 Cosimulation output delay
-  With d_cosim's default 1 ns output delay, and later with 6 ns, the exposure transient stopped with 'timestep too small' at a control edge (reset close, sleep, output_enable) at one corner or another, in a different place for each set of tolerances. d_cosim runs the Verilog only after an analog step has been accepted, and when the step after a clock edge was longer than the delay, it placed a breakpoint back in the past and the step collapsed. The clock edges are 10 ns apart, so no step after an edge exceeds 10 ns, and an 11 ns delay lets every output through directly. The exposure then completed at all five corners.
+  With d_cosim's default 1 ns output delay, and later with 6 ns, the exposure transient stopped with 'timestep too small' at a control edge (reset close, sleep, output_enable) at one corner or another, in a different place for each set of tolerances. d_cosim runs the Verilog only after an analog step has been accepted, and when the step after a clock edge was longer than the delay, it placed a breakpoint back in the past and the step collapsed. The clock edges are 10 ns apart, so no step after an edge exceeds 10 ns, and an 11 ns delay lets every output through directly. The exposure then completed at all five corners (exposure, schematic, run by hand before CI).
+
+Buffer enable disturbed the bias
+  The buffer was switched on by passing vbp to its own bias gate, which sat at vdda while disabled. Enabling it shared that charge onto vbp (2276 to 2319 mV), the vref mirror current fell, vraw dropped by 300 mV, and vref_bus was 150 mV low when the first bus reset opened, so the first read after wake came out 11 mV low (supply_step, schematic, tt). The buffer's tail and load now keep their gates on vbp and are switched on their drains.
+
+Operating point awake under the cosimulation
+  d_cosim holds every output at 0 until the sequencer runs, so the operating point of the exposure was solved with sleep, reset and bus_reset open, an awake channel with the integrator railed. The sequencer wrapper now sends these three inverted and the fixture restores them with sg13g2_inv_1, so the operating point is the asleep state.
+
+Wide store switch
+  A store switch four times wider (4u/8u) with a 4.2 kohm rppd gave a 5 ns store tau but kicked every held node by -6.7 mV when it opened, 0.21 mV of which followed a 100 mV rail step (supply_step, schematic, tt), more than the whole supply-step allowance. The switch is back at 1u/2u with half-size dummies, and a 3.2 kohm rppd keeps tau near 5 ns.

@@ -20,6 +20,7 @@ module satin_sequencer (
     localparam int PRECHARGE_CYCLES = 9;
     localparam int BUS_RESET_CYCLES = 15;
     localparam int READ_CYCLES = 20;
+    localparam int SETTLE_CYCLES = 15;
 
     typedef enum logic [3:0] {
         ASLEEP,
@@ -112,13 +113,14 @@ module satin_sequencer (
                     slot_next = slot + 3'd1;
                 end
             end
-            // reset and bus_reset close a cycle ahead of sleep, so that the OTA and the buffer
-            // are still biased when the channel's nodes are tied together
-            SETTLE: begin
-                phase_next = ASLEEP;
-                count_next = 8'd0;
-                slot_next = 3'd0;
-            end
+            // reset and bus_reset close 15 cycles ahead of sleep, so that the OTA, the buffer and
+            // the vref_bus follower have settled from the last frame or read before the bias goes off
+            SETTLE:
+                if (count == SETTLE_CYCLES - 1) begin
+                    phase_next = ASLEEP;
+                    count_next = 8'd0;
+                    slot_next = 3'd0;
+                end
             default: begin
                 phase_next = ASLEEP;
                 count_next = 8'd0;
