@@ -69,8 +69,8 @@ isignal 0 in pwl(0 0 43.96u 0 43.961u 0.5u 45.98u 0.5u 45.981u 0)
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-* rshunt 1e14, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e15 the asleep operating point fails at sf_cold and in mismatch samples
-.options method=gear rshunt=1e14 abstol=1e-11 reltol=1e-5
+* rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
+.options method=gear rshunt=1e13 abstol=1e-11 reltol=1e-5
 
 .control
 set num_threads=1

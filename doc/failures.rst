@@ -44,7 +44,7 @@ vref after kick
   At fs_hot the 10 uA vref follower was still slewing the 6 pF filter when a 1 us kick ended, so vref started 1.9 mV short and crept up through the 4 us filter. At ff_hot the last 48 uV took until 2.8 us after wake. A 30 uA kick boost of the follower tail settled faster but moved the follower's offset by 0.9 mV, which the filter then had to carry back. The kick now lasts 100 cycles (2 us) of the 150-cycle wake, and bias_wake settles within 1.6 to 2.0 us at every corner. The bus follower is fed from the follower output ahead of the filter, so bus resets no longer move vref by 65 to 90 uV.
 
 Sleep entry at the end of an exposure
-  The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) one cycle ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. That alone did not end the failures, whose cause was in the cosimulation (see Cosimulation output delay).
+  The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. With one cycle in that phase the ramp still stopped at the sleep edge after a full-scale readout, while vref_bus was recovering from an 80 mV dip that the bus reset had just caused (ramp, schematic, tt). The phase now lasts 15 cycles, so the vref_bus follower has settled before the bias goes off. The remaining failures were in the cosimulation (see Cosimulation output delay).
 
 Cosimulation output delay
   With d_cosim's default 1 ns output delay, and later with 6 ns, the exposure transient stopped with 'timestep too small' at a control edge (reset close, sleep, output_enable) at one corner or another, in a different place for each set of tolerances. d_cosim runs the Verilog only after an analog step has been accepted, and when the step after a clock edge was longer than the delay, it placed a breakpoint back in the past and the step collapsed. The clock edges are 10 ns apart, so no step after an edge exceeds 10 ns, and an 11 ns delay lets every output through directly. The exposure then completed at all five corners (exposure, schematic, run by hand before CI).
@@ -57,3 +57,6 @@ Operating point awake under the cosimulation
 
 Wide store switch
   A store switch four times wider (4u/8u) with a 4.2 kohm rppd gave a 5 ns store tau but kicked every held node by -6.7 mV when it opened, 0.21 mV of which followed a 100 mV rail step (supply_step, schematic, tt), more than the whole supply-step allowance. The switch is back at 1u/2u with half-size dummies, and a 3.2 kohm rppd keeps tau near 5 ns.
+
+Shunt resistance in the PWL benches
+  With rshunt at 1e15 and reltol at 1e-5, the asleep operating point of wake, supply_step and droop failed at sf_cold and in seven of eight mismatch samples of wake and supply_step, and power converged only through ngspice's transient fallback (CI run, schematic). At 1e14 it failed at tt instead. At 1e13 the wake operating point converged at all five corners and in three mismatch samples (run by hand), and a 1.5 V held node loses 150 fA to the shunt, 17 uV over a 100 us hold.
