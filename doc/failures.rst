@@ -8,19 +8,19 @@ Buffer bandwidth
   A 4u/2u input pair gave a unity-gain frequency of 1.8 MHz, and the larger Miller capacitor this forced made settling slew-limited (0.2 to 0.3 mV error at 400 ns). A wide pair near weak inversion with a 1.35 pF Miller capacitor gave 5 MHz and 16 to 61 uV error (buffer_settle, schematic, five corners). The pair was later narrowed again (see Read after a full-scale read).
 
 Buffer bias filter
-  An RC filter on the buffer's local bias gate lowered noise by about 5 uV and doubled the settling error at tt. It was dropped.
+  An RC filter on the buffer's local bias gate lowered noise by about 5 uV and doubled the settling error at tt (buffer_settle, schematic). It was dropped.
 
 Keeper discharged asleep
-  vref sat at 0.17 V asleep because the followers' PMOS input pairs leaked into their grounded mirror gates. Each follower's tail node is now grounded asleep.
+  vref sat at 0.17 V asleep (bias_wake, schematic) because the followers' PMOS input pairs leaked into their grounded mirror gates. Each follower's tail node is now grounded asleep.
 
 Keeper diodes
-  hv NMOS diodes at l=10u conduct 0.2 uA at Vgs 0.18 V in the kit model, so a three-diode keeper held only 0.17 V. Two w=1u l=2u diodes give 1.48 V.
+  hv NMOS diodes at l=10u conduct 0.2 uA at Vgs 0.18 V in the kit model, so a three-diode keeper held only 0.17 V. Two w=1u l=2u diodes give 1.48 V (bias_wake, schematic, tt).
 
 iref series switch
   The iref series switch was first wired gate to drain, so nothing conducted and the operating point fell back to a transient one. Its gate is now on sleep_b.
 
 vref kick
-  With a 20u/1u follower input pair (about 58 uS) vref was still 3 mV short when kick ended. An 80u/0.5u pair and 6 pF brought the tt error to -50 uV at 3 us (bias_wake, schematic).
+  With a 20u/1u follower input pair (about 58 uS) vref was still 3 mV short when kick ended (bias_wake, schematic). An 80u/0.5u pair and 6 pF brought the tt error to -50 uV at 3 us (bias_wake, schematic).
 
 Sequencer read slot
   The planned read slot (bus reset 5, gap 1, read 20 cycles) closed the next bus reset on the edge where the read switch opened. A gap cycle after each read makes the slot 27 cycles, so every hand-over breaks before it makes.
@@ -29,10 +29,10 @@ Exposure operating point
   The whole channel's asleep operating point did not converge (gmin and source stepping failed), because the column, the held nodes and other switched-off nodes have no DC path asleep. A 1 Tohm shunt on every node (rshunt) lets it converge.
 
 Storage switch terminals
-  Every transmission gate in satin_storage was written with its source and gate swapped, so each read switch had the bus on its gate and joined its held node to the read control. Asleep the held nodes were pulled to ground through them and vref sat near 0 V. The instances now follow the kit's drain, gate, source, bulk order.
+  Every transmission gate in satin_storage was written with its source and gate swapped, so each read switch had the bus on its gate and joined its held node to the read control. Asleep the held nodes were pulled to ground through them and vref sat near 0 V (exposure, schematic, tt). The instances now follow the kit's drain, gate, source, bulk order.
 
 Keeper gate coupling
-  The keeper's 200 um long PMOS was also its sleep switch. At wake its gate edge coupled through the channel charge into the keep node and lifted it to 4.5 V, above vdda, and the exposure transient stopped 10 ns later with 'timestep too small'. A small switch at the rail now turns the keeper off, and the long device keeps its gate on vssa.
+  The keeper's 200 um long PMOS was also its sleep switch. At wake its gate edge coupled through the channel charge into the keep node and lifted it to 4.5 V, above vdda (exposure, schematic, tt), and the exposure transient stopped 10 ns later with 'timestep too small'. A small switch at the rail now turns the keeper off, and the long device keeps its gate on vssa.
 
 Sequencer time in the cosimulation
   With the 50 MHz clock inside the Icarus process, the controls left at whatever time ngspice next called the cosimulation, up to one time step late (read strobes spaced 537 and 546 ns instead of 540 ns), and each step that ngspice rejected after the Verilog had advanced printed 'time reversal in Icarus Shim VPI', which makes the run void. A d_osc clock then drifted by up to 25 ns over a record, and a clock on the 10 ns grid left the Verilog one unit behind some edges through rounding, so frame periods varied by up to 20 ns. The clock is now a d_source file with edges 5 ns off the grid, the Verilog time unit is 10 ns, the largest rollback that the shim tolerates, and no analog step can exceed the 10 ns between clock edges.
@@ -41,7 +41,7 @@ Read after a full-scale read
   A 1.5 V held level read after a 0.75 V one came out 22 mV high (the exposure deck cut to one readout of held levels set by .ic, schematic, tt). The buffer was still slewing back from the previous read when the read switch closed, because its 5 uA tail slewed the 1.35 pF Miller capacitor at 3.7 V/us and the bus reset lasted 100 ns. As it settled, the charge of its 40 um input pair gates moved onto the floating bus and held node. The tail is now 10 uA, the pair 10 um wide (unity-gain frequency 5.3 MHz, phase margin 70 deg in buffer_loop at tt), and the bus reset lasts 15 cycles, so the read slot is 37 cycles. In the same readout-only deck the eight reads of a stored pattern now lie within 0.3 mV of a straight line through their held levels.
 
 vref after kick
-  At fs_hot the 10 uA vref follower was still slewing the 6 pF filter when a 1 us kick ended, so vref started 1.9 mV short and crept up through the 4 us filter. At ff_hot the last 48 uV took until 2.8 us after wake. A 30 uA kick boost of the follower tail settled faster but moved the follower's offset by 0.9 mV, which the filter then had to carry back. The kick now lasts 100 cycles (2 us) of the 150-cycle wake, and bias_wake settles within 1.6 to 2.0 us at every corner. The bus follower is fed from the follower output ahead of the filter, so bus resets no longer move vref by 65 to 90 uV.
+  At fs_hot the 10 uA vref follower was still slewing the 6 pF filter when a 1 us kick ended, so vref started 1.9 mV short and crept up through the 4 us filter. At ff_hot the last 48 uV took until 2.8 us after wake (bias_wake, schematic). A 30 uA kick boost of the follower tail settled faster but moved the follower's offset by 0.9 mV, which the filter then had to carry back. The kick now lasts 100 cycles (2 us) of the 150-cycle wake, and bias_wake settles within 1.6 to 2.0 us at every corner (schematic, CI run at 566b625). The bus follower is fed from the follower output ahead of the filter, so bus resets no longer move vref by 65 to 90 uV.
 
 Sleep entry at the end of an exposure
   The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. With one cycle in that phase the ramp still stopped at the sleep edge after a full-scale readout, while vref_bus was recovering from an 80 mV dip that the bus reset had just caused (ramp, schematic, tt). The phase now lasts 15 cycles, so the vref_bus follower has settled before the bias goes off. The remaining failures were in the cosimulation (see Cosimulation output delay).
