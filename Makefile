@@ -7,7 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 	signoff sim signoff/satin.toml exposure --corner tt
 
-build: $(BUILD)/benches/satin_bench_sequencer.vvp $(BUILD)/benches/satin_clock.txt
+CONTROLS := ramp ramp_1us flat
+build: $(BUILD)/benches/satin_bench_sequencer.vvp $(BUILD)/benches/satin_clock.txt \
+	$(CONTROLS:%=$(BUILD)/benches/%_controls.spice)
 
 $(BUILD)/benches/satin_bench_sequencer.vvp: benches/satin_bench_sequencer.sv rtl/satin_sequencer.sv
 	mkdir -p $(dir $@)
@@ -19,6 +21,22 @@ $(BUILD)/benches/satin_bench_sequencer.vvp: benches/satin_bench_sequencer.sv rtl
 $(BUILD)/benches/satin_clock.txt: Makefile
 	mkdir -p $(dir $@)
 	awk 'BEGIN { for (i = 0; i < 20000; i++) printf "%.9e %s\n", 5e-9 + i * 10e-9, (i % 2 == 0) ? "1s" : "0s" }' > $@
+
+# sequencer records for the PWL decks: frame cycles, stop time, start pulses in ns
+RECORD_ramp := +frame_cycles=100 +stop=92000 +exposure1=1000 +readout1=22000 \
+	+exposure2=31400 +readout2=52400 +exposure3=61800 +readout3=82800
+RECORD_ramp_1us := +frame_cycles=50 +stop=68000 +exposure1=1000 +readout1=14000 \
+	+exposure2=23400 +readout2=36400 +exposure3=45800 +readout3=58800
+RECORD_flat := +frame_cycles=100 +stop=62000 +exposure1=1000 +readout1=22000 \
+	+exposure2=31400 +readout2=52400
+
+$(BUILD)/benches/satin_controls_record.vvp: benches/satin_controls_record.sv rtl/satin_sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s satin_controls_record -o $@ $^
+
+$(BUILD)/benches/%_controls.spice: $(BUILD)/benches/satin_controls_record.vvp benches/satin_controls.py Makefile
+	vvp -n $< $(RECORD_$*) > $(BUILD)/benches/$*_record.txt
+	python3 benches/satin_controls.py < $(BUILD)/benches/$*_record.txt > $@
 
 sim: build
 	signoff sim signoff/satin.toml $(BENCH) --corner tt

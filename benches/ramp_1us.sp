@@ -31,20 +31,9 @@ isignal 0 in pwl(0 0 27.5266u 0 27.5366u 0.2u 28.7266u 0.2u 28.7366u 0 28.7466u 
 + 52.3766u 2u 53.1666u 2u 53.1766u 0 53.5866u 0 53.5966u 1.4u 54.7866u 1.4u 54.7966u 0 54.8066u 0 54.8166u 2u
 + 55.6066u 2u 55.6166u 0 56.0266u 0 56.0366u 1.4u 57.2266u 1.4u 57.2366u 0)
 
-* sequencer: dark exposure at 1 us, ramp at 23.4 us, full and early at 45.8 us, each read back at once
+* sequencer, recorded from the RTL and played as PWL: dark exposure at 1 us, ramp at 23.4 us, full and early at 45.8 us, each read back at once
 * frame k's reset opens near 3.01 + 1.22 (k - 1) us after its start pulse
-vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
-vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 23.4u 0 23.402u {vddl} 23.44u {vddl} 23.442u 0
-+ 45.8u 0 45.802u {vddl} 45.84u {vddl} 45.842u 0)
-vstart_readout start_readout 0 pwl(0 0 14u 0 14.002u {vddl} 14.04u {vddl} 14.042u 0 36.4u 0 36.402u {vddl} 36.44u {vddl} 36.442u 0
-+ 58.8u 0 58.802u {vddl} 58.84u {vddl} 58.842u 0)
-vhigh high 0 {vddl}
-* frame_cycles = 50
-xcontrols reset_n start_exposure start_readout 0
-+ 0 0 high high 0 0 high 0 vddl
-+ sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
-+ read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable sample
-+ satin_sequenced_controls
+.include ../build/benches/ramp_1us_controls.spice
 
 * held nodes start at a full-scale level, so that precharge is exercised
 .ic v(xchannel.xstorage.held1)=0.75 v(xchannel.xstorage.held2)=0.75 v(xchannel.xstorage.held3)=0.75
@@ -57,11 +46,11 @@ xcontrols reset_n start_exposure start_readout 0
 set num_threads=1
 save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
 * the run stops 10 ns after the last read
-tran 1n 67.72u 0 10n
+tran 1n 67.72u 0 50n
 
 * integration window of every frame
-* the cosim places control edges up to a few tens of ns off the clock, so charge is the current times the window
-* that each frame really had, and a window more than 50 ns off the signal's timing fails the run
+* charge is the current times the window that each frame had, and a window more than 50 ns off
+* the signal's timing fails the run
 let ok = 1
 compose exposure_start values 1e-6 23.4e-6 45.8e-6
 compose current values 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0.2e-6 0.4e-6 0.6e-6 0.8e-6 1e-6 1.2e-6 1.4e-6 1.4e-6 2e-6 1.4e-6 2e-6 1.4e-6 2e-6 1.4e-6 0e-6
