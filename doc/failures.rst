@@ -65,4 +65,4 @@ Time step at a control edge
   The flat bench lost mismatch sample 2 to 'timestep too small' on vdda at 56.48 us, where read2 closes (CI run at commit 566b625, and again by hand at tt with two samples), and ramp stopped the same way at a store edge and at a sleep edge once the blocks were repaired. The level shifters' latch nodes and their 1.2 V inputs had only device capacitance, and the step collapsed when a latch flipped. Each failing run went through when only the failing edge was moved by 0.5 ns, which pointed at the numerics of those bare nodes rather than at the circuit's behaviour. With 2 fF of estimated wire on every internal node of satin_level_shifter and 20 fF on each of the 21 control inputs in satin_channel, both samples of flat ran through with the repaired blocks (schematic, run by hand at tt). With the same wire loads the cosimulated ramp ran through as well (0.23 % at tt, schematic, run by hand). ramp, ramp_1us and flat now play the sequencer's controls as PWL sources recorded from the RTL in Icarus at build time (benches/satin_controls_record.sv and benches/satin_controls.py), which ran the ramp in 4.4 min against 5.3 min cosimulated on the same loaded machine and leaves the d_cosim timing hazards (see Cosimulation output delay) to exposure alone.
 
 Ramp run time
-  ramp took 4 min at tt on one core (run by hand with other runs beside it), against 3 min. Playing its controls as PWL with a 50 ns tmax instead of the cosimulation's 10 ns gained nothing, because the time goes into the control edges and not the quiet stretches: a frame boundary costs about 200 time points at about 4 Newton iterations each, against 10 points for 500 ns of integration (ramp, first 8.3 us, ngspice rusage). Looser abstol and vntol left the iteration count unchanged. About 300 of the channel's 450 transistors are in the level shifters and control buffers, which every edge exercises.
+  ramp took 4 min at tt on one core (run by hand with other runs beside it), against 3 min. Playing its controls as PWL with a 50 ns tmax instead of the cosimulation's 10 ns gained about a sixth, because the time goes into the control edges and not the quiet stretches: a frame boundary costs about 200 time points at about 4 Newton iterations each, against 10 points for 500 ns of integration (ramp, first 8.3 us, ngspice rusage). Looser abstol and vntol left the iteration count unchanged. About 300 of the channel's 450 transistors are in the level shifters and control buffers, which every edge exercises.
