@@ -47,7 +47,7 @@ Sleep entry at the end of an exposure
   The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. With one cycle in that phase the ramp still stopped at the sleep edge after a full-scale readout, while vref_bus was recovering from an 80 mV dip that the bus reset had just caused (ramp, schematic, tt). The phase now lasts 15 cycles, so the vref_bus follower has settled before the bias goes off. The remaining failures were in the cosimulation (see Cosimulation output delay).
 
 Cosimulation output delay
-  With d_cosim's default 1 ns output delay, and later with 6 ns, the exposure transient stopped with 'timestep too small' at a control edge (reset close, sleep, output_enable) at one corner or another, in a different place for each set of tolerances. d_cosim runs the Verilog only after an analog step has been accepted, and when the step after a clock edge was longer than the delay, it placed a breakpoint back in the past and the step collapsed. The clock edges are 10 ns apart, so no step after an edge exceeds 10 ns, and an 11 ns delay lets every output through directly. The exposure then completed at all five corners (exposure, schematic, run by hand before CI).
+  With d_cosim's default 1 ns output delay, and later with 6 ns, the exposure transient stopped with 'timestep too small' at a control edge (reset close, sleep, output_enable) at one corner or another, in a different place for each set of tolerances. d_cosim runs the Verilog only after an analog step has been accepted, and when the step after a clock edge was longer than the delay, it placed a breakpoint back in the past and the step collapsed. The clock edges are 10 ns apart, so no step after an edge exceeds 10 ns, and an 11 ns delay lets every output through directly. The exposure then completed at all five corners (exposure, schematic, run by hand before CI). With the repaired blocks the exposure stopped again at tt, at 9.94 us on a store edge (schematic, run by hand), because the Verilog's answer can lie a whole 10 ns unit behind the edge as well as one analog step. With a 25 ns delay the same run read 8 frames, as it did with the 11 ns delay and a 5 ns tmax.
 
 Buffer enable disturbed the bias
   The buffer was switched on by passing vbp to its own bias gate, which sat at vdda while disabled. Enabling it shared that charge onto vbp (2276 to 2319 mV), the vref mirror current fell, vraw dropped by 300 mV, and vref_bus was 150 mV low when the first bus reset opened, so the first read after wake came out 11 mV low (supply_step, schematic, tt). The buffer's tail and load now keep their gates on vbp and are switched on their drains.
