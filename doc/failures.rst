@@ -66,3 +66,48 @@ Time step at a control edge
 
 Ramp run time
   ramp took 4 min at tt on one core (run by hand with other runs beside it), against 3 min. Playing its controls as PWL with a 50 ns tmax instead of the cosimulation's 10 ns gained about a sixth, because the time goes into the control edges and not the quiet stretches: a frame boundary costs about 200 time points at about 4 Newton iterations each, against 10 points for 500 ns of integration (ramp, first 8.3 us, ngspice rusage). Looser abstol and vntol left the iteration count unchanged. About 300 of the channel's 450 transistors are in the level shifters and control buffers, which every edge exercises.
+
+Reference filter slewing
+  A gate filter of 6 pF on the vref mirror, fed from a 10 uA degenerated diode, was still 150 mV short when the 2 us kick ended (vref 1.21 V at 3 us, bias_wake, schematic, tt). Settling through the diode's 68 kohm within the kick needs under about 1.5 pF, so the mirror was shrunk to 10u/4u and the filter capacitor to 0.65 pF.
+
+Pseudo-resistor body effect
+  With its well on vdda, the PMOS pseudo-resistor of the gate filter and its replica switch were off at ss_cold and fs_hot with the rail at 2.9 V, so the filter ranged from 12 Mohm to 500 Gohm and the gate sat 31 mV from the diode (operating point, schematic). Their wells are tied to their source side.
+
+Pseudo-resistor replica
+  A 200 nA replica drawn from the reference diode settled slowly after wake and moved the diode by 1 mV when the kick ended (bias_wake, schematic, tt), and pulling its gate to vssa asleep drew 157 uA through it (bias_wake sleep current). The replica now draws from a 1 uA copy branch and is opened by a switch on sleep. A 0.5u/100u pseudo-resistor stopped the awake operating point converging, and 0.5u/80u with a stronger replica converges.
+
+Reference follower tail from the filtered gate
+  A 4 uA follower tail taken from the filtered gate left the follower in triode at fs_hot with the rail at 2.9 V, and vref settled 120 uV late (bias_wake, schematic). The tail is back on vbp, at 8 uA, and running the vbp diode at 5 uA instead of 10 uA doubled the vbp dip at buffer enable to 19 mV (supply_step, schematic, tt).
+
+Wake reference by series offsets
+  At fs_hot the awake operating point that wake compares with failed to converge when it was reached through offset sources in series with the sleep controls. Altering the PWL of the sleep control (alter @vsleep[pwl]) converges.
+
+Shunt resistance on a Gohm node
+  With rshunt at 1e13, the 0.15 pA that the shunt draws from the 1.5 V gate node of the vref mirror moved its settled level by -530 uV through the Gohm filter (-53 uV at 1e14, none without a shunt), and wake read 1.97 fC (schematic, tt). The same shunt on the internal nodes of every device on a held node drew about 3 pA and made most of the first cut's droop at tt (-306 uV at 1e13, 2 to 8 uV at 1e15). droop now runs at rshunt 1e15. Any real leakage onto the filter node does what the shunt did, so the filter is being reworked (listed in signoff/pending).
+
+Store lag through gm alone
+  A 120 uA tail and a 400u/0.45u pair cut the integrator lag from 13.5 to 4.6 ns, but the 3.2 kohm rppd left 10.9 ns in sum (noise, tt, 70 C, schematic). The rppd was removed and the store switch drives Cs directly, at the cost of a store lag that follows the level (see doc/signal_path.rst).
+
+Cascode bias diode
+  A 1u/8u vcn diode let vcn float asleep, so the droop operating point failed at tt, and it put the output cascode in triode at vref - 0.86 V at ff_hot, where ramp read 0.87 % (schematic). The diode is back at 1u/4u with 80u/0.5u cascodes, and an NMOS switch grounds vcn asleep.
+
+Held-side PMOS leakage
+  Held-side PMOS switches with their gates at vdda leaked about 2 pA each by gate-induced drain leakage, even at 0.5 um width, over a 0.49 V held level at ff_hot (leakage deck, 70 C, schematic). They now turn off at vhigh, about 0.5 V above vref, which brought droop at ff_hot from 1035 to 42 uV. A clamp with its body on vdda put vhigh at 2.45 to 2.64 V, too high, so the clamp sits in its own well.
+
+Integrator with no slot tracking
+  With no Cs on out, the 1 mS OTA had 41 deg of phase margin in reset at tt (integrator_loop with every slot open, schematic), and the ramp stopped at the reset edge after store4 opened. A 20u/1u mirror and 0.75 pF on out give 63.9 deg or more at every corner for about 1 ns of extra lag, and integrator_loop judges this state too.
+
+Asleep operating point at sf_cold
+  Nodesets on vref, out, bus, vhigh and every level-shifter latch, more gmin and source steps, and the default abstol did not make the asleep operating point of droop converge at sf_cold (schematic). It is listed in signoff/pending.
+
+Buffer cascode compensation
+  Feeding the Miller current into the source of an NMOS cascode, to drop the nulling resistor's noise, raised the column noise in the reading state from 137 to 577 uV with the mirror in triode, and to 154 uV with it saturated, because the cascode's own noise is not degenerated above the loop bandwidth and the compensation peaked near 30 MHz (noise deck of the reading state, schematic, tt, 70 C). The Miller capacitor stays on stage1 with a nulling resistor.
+
+Buffer Miller capacitor scaled with the pair
+  Doubling Cc to 5 pF with the tail current and pair width left the column noise at 120 uV and the phase margin at 52 deg, and with 2.5 pF and a 20 uA load the rising 0.8 V step was 873 uV short at 400 ns (buffer_loop, buffer_settle, schematic, tt). The output node sets a floor of about 60 uV whatever Cc is.
+
+Buffer pair and the first read after wake
+  A 2.9 pF Miller capacitor with a 28u/0.8u pair met buffer_settle at every corner, but the first dark read after wake came out 1.6 mV low at fs_hot (wake 3.46 fC, schematic). The column starts near 0 V and slewed through the whole bus reset, while the bus-side pair device pushed 50 mV into vref_bus. A 12u/0.5u pair, 2.4 pF and a 27 uA load bring the two reads within 0.02 fC.
+
+Buffer enable kick on vbp
+  A 13 to 38 fF capacitor from output_enable to vbp added a spike and left the dip, which builds over tens of ns as the current sources' drains settle, and a 100 kohm, 0.6 pF filter on the load gate held the load current back for hundreds of ns (buffer_settle 5 uV, schematic, tt). The kick was cut at its source with l=1u current sources of a quarter of the gate area. Shorter ones (l=0.5u, 0.8u) lowered the step to 3 to 6 mV but raised the buffer's shift per 100 mV of rail to about 50 uV at ss_cold.
