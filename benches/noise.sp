@@ -70,6 +70,7 @@ let settle_list = 1e3+0*vector(3)
 
 * results cross plots as strings, each starting from a sentinel
 set kelvin = -1
+set vref_cascode_margin = -1e3
 set cf = -1
 set cd = -1
 set cs = -1
@@ -116,6 +117,8 @@ foreach state reset integrating reading
     let value = -1
     let value = @c.xchannel.xstorage.xcs1.c1[capacitance]
     set cs = "$&value"
+    let value = 1e3*(@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vds]-@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vdss])
+    set vref_cascode_margin = "$&value"
   end
   let offset = 1e3*(v(xchannel.integrator_out)-v(xchannel.vref))
   let settle = 1e3*(v(xchannel.xbias.drive)-v(xchannel.vref))
@@ -260,6 +263,9 @@ foreach state reset integrating reading
   end
   let k = k+1
 end
+
+* headroom of the vref mirror cascode in the reset state
+echo vref_cascode_vds_minus_vdsat_mv = $vref_cascode_margin
 
 * every term rests on these, so a sentinel left in any of them stops the figure
 let kelvin = $kelvin
