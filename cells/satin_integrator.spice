@@ -14,11 +14,12 @@ xp_cas_out out vcp pd_out tail sg13_hv_pmos w=80u l=0.5u ng=8
 xp_cas_mir mir vcp pd_mir tail sg13_hv_pmos w=80u l=0.5u ng=8
 
 * wide-swing cascoded nmos mirror load
-* the mirror is narrow for a large vdsat, so its gm and noise stay near 0.4 of the pair's
+* the mirror is narrow for a large vdsat, so its gm and noise stay near 0.4 of the pair's,
+* and short, so that its gate capacitance keeps the mirror pole far above the loop's crossing
 xn_cas_mir mir vcn ns_mir vssa sg13_hv_nmos w=80u l=1u ng=8
 xn_cas_out out vcn ns_out vssa sg13_hv_nmos w=80u l=1u ng=8
-xn_mir ns_mir mir vssa vssa sg13_hv_nmos w=40u l=2u ng=4
-xn_out ns_out mir vssa vssa sg13_hv_nmos w=40u l=2u ng=4
+xn_mir ns_mir mir vssa vssa sg13_hv_nmos w=20u l=1u ng=2
+xn_out ns_out mir vssa vssa sg13_hv_nmos w=20u l=1u ng=2
 
 * pmos cascode bias, 3 uA into rppd, so that vcp follows vref over the res corners
 xp_bias_cp vcp vbp vdda vdda sg13_hv_pmos w=3u l=2u ng=1
@@ -30,6 +31,11 @@ xp_bias_cn vcn vbp vdda vdda sg13_hv_pmos w=2u l=2u ng=1
 xn_bias_cn vcn vcn vssa vssa sg13_hv_nmos w=1u l=8u ng=1
 * asleep vcn is grounded, so that the nmos cascodes are off and the asleep operating point converges
 xn_off_cn vcn sleep vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
+
+* output load, 0.75 pF
+* between store k opening and store k+1 closing no cs loads out, and without this load
+* the phase margin in reset falls to 41 deg at tt
+xc_out out vssa cap_cmim w=22.4u l=22.4u
 
 * feedback capacitor, 1.8 pF, top plate on inn
 xc_f inn fb cap_cmim w=34.59u l=34.59u
