@@ -16,8 +16,8 @@ xp_cas_mir mir vcp pd_mir tail sg13_hv_pmos w=80u l=0.5u ng=8
 * wide-swing cascoded nmos mirror load
 * the mirror is narrow for a large vdsat, so its gm and noise stay near 0.4 of the pair's,
 * and short, so that its gate capacitance keeps the mirror pole far above the loop's crossing
-xn_cas_mir mir vcn ns_mir vssa sg13_hv_nmos w=80u l=1u ng=8
-xn_cas_out out vcn ns_out vssa sg13_hv_nmos w=80u l=1u ng=8
+xn_cas_mir mir vcn ns_mir vssa sg13_hv_nmos w=80u l=0.5u ng=8
+xn_cas_out out vcn ns_out vssa sg13_hv_nmos w=80u l=0.5u ng=8
 xn_mir ns_mir mir vssa vssa sg13_hv_nmos w=20u l=1u ng=2
 xn_out ns_out mir vssa vssa sg13_hv_nmos w=20u l=1u ng=2
 
@@ -26,9 +26,8 @@ xp_bias_cp vcp vbp vdda vdda sg13_hv_pmos w=3u l=2u ng=1
 xr_cp vcp vssa vssa rppd w=0.5u l=671u
 
 * nmos cascode bias, 2 uA into a long diode, one overdrive above the mirror gate
-* the diode is long, because the narrow mirror needs a higher vcn to stay saturated
 xp_bias_cn vcn vbp vdda vdda sg13_hv_pmos w=2u l=2u ng=1
-xn_bias_cn vcn vcn vssa vssa sg13_hv_nmos w=1u l=8u ng=1
+xn_bias_cn vcn vcn vssa vssa sg13_hv_nmos w=1u l=4u ng=1
 * asleep vcn is grounded, so that the nmos cascodes are off and the asleep operating point converges
 xn_off_cn vcn sleep vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 
