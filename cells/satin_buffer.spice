@@ -11,19 +11,19 @@ xmp_enable_tail tail output_enable_b tail_source vdda sg13_hv_pmos w=4u l=0.4u
 xmp_in1 mirror fb tail tail sg13_hv_pmos w=12u l=0.5u ng=4
 xmp_in2 stage1 in tail tail sg13_hv_pmos w=12u l=0.5u ng=4
 
-* mirror load, long l keeps its gm at half the pair's
-xmn_mirror1 mirror mirror vssa vssa sg13_hv_nmos w=4u l=3u
-xmn_mirror2 stage1 mirror vssa vssa sg13_hv_nmos w=4u l=3u
+* mirror load, long l keeps its gm well below the pair's, and its gate near the level of stage1
+xmn_mirror1 mirror mirror vssa vssa sg13_hv_nmos w=8u l=3u
+xmn_mirror2 stage1 mirror vssa vssa sg13_hv_nmos w=8u l=3u
 
 * second stage, wide so that its gm of 0.4 ms keeps the load's share of the column noise low
 xmn_out out stage1 vssa vssa sg13_hv_nmos w=48u l=1u ng=12
-* 27 ua source, the column and the miller capacitor rise at about 7 v/us
+* 27 ua source, the column and the miller capacitor rise at about 6 v/us
 xmp_load load_source vbp vdda vdda sg13_hv_pmos w=12u l=1u ng=2
 xmp_enable_load out output_enable_b load_source vdda sg13_hv_pmos w=10u l=0.4u ng=2
 
 * miller compensation, 2.4 pf for 5 mhz
 * the nulling resistor stays below 1/gm of the output device, because its noise reaches the column directly
-xr_zero stage1 zero vssa rppd w=1u l=4u
+xr_zero stage1 zero vssa rppd w=1u l=5u
 xc_miller zero out cap_cmim w=40u l=40u
 
 * off state, every internal node pulled low so the pair and second stage stay off
