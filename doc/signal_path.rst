@@ -10,7 +10,7 @@ Every PMOS switch on a held node turns off at vhigh, about 0.5 V above vref, ins
 Lag, gm and noise
 -----------------
 
-Lag is the excess group delay at 500 kHz in the integrating state. Noise is the integrating term of the noise bench (OTA and store path to the held node, including kT/Cs), input-referred, with its white part. Every figure is a schematic figure from the noise bench at 70 C, with gm from the same operating point. The OTA current is the tail current at tt. With candidate C the channel draws 0.564 mW while integrating and 0.36 uA asleep (power bench, tt, schematic), against 0.66 mW and 1 uA.
+Lag is the excess group delay at 500 kHz in the integrating state. Noise is the integrating term of the noise bench (OTA and store path to the held node, including kT/Cs), input-referred, with its white part. Every figure is a schematic figure from a run of the noise bench made by hand during sizing, at 70 C, with gm from the same operating point, and with the first cut's satin_bias and satin_buffer. The OTA current is the tail current at tt. With candidate C the channel draws 0.564 mW while integrating and 0.36 uA asleep (power bench, tt, schematic), against 0.66 mW and 1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +96,14 @@ Lag is the excess group delay at 500 kHz in the integrating state. Noise is the 
      - 11.46
      - 1025, 995
 
+The lag sum stays above the 5 ns that was budgeted for it, because the loop alone lags (Cf + Cload)/(beta gm), 5.4 to 6.1 ns at 120 uA, and a faster store path would raise the integrating noise past its share. The 2 us INL is met with it (ramp), and the 1 us stretch row is not.
+
 The noise bench measures the lag at out near vref, which is the dark level, where the store switch conducts least. At ss_cold and fs_hot vref is near 1.65 V with the rail at 3.0 V, so the store NMOS has little overdrive there and the store lag grows to 5.3 to 5.7 ns.
 
 Held-node leakage
 -----------------
 
-The droop bench holds eight levels from the dark level to full scale for 100 us asleep at 70 C. Its figures below are schematic figures of candidate C, whose storage bank is that of D.
+The droop bench holds eight levels from the dark level to full scale for 100 us asleep at 70 C. Its figures below are schematic figures from runs made by hand on candidate C, whose storage bank is that of D.
 
 .. list-table::
    :header-rows: 1
