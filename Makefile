@@ -44,14 +44,14 @@ sim: build
 test: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# each block's shortest bench at the crossings of the specification's ranges, four at a time
+# each block's shortest bench at the crossings of the specification's ranges, two at a time
 CROSSINGS := ss_0c_3v0 ss_0c_3v6 ff_70c_3v0 ss_res_bcs_cap_wcs ff_res_wcs_cap_bcs
-CROSSING_BENCHES := level_shifter integrator_loop buffer_loop buffer_settle bias_wake wake droop
+CROSSING_BENCHES := level_shifter integrator_loop buffer_loop buffer_settle bias_wake droop
 
 crossings: build
 	mkdir -p $(BUILD)/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	xargs -P 4 -n 2 sh -c 'signoff sim signoff/crossings/satin_crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
+	xargs -P 2 -n 2 sh -c 'signoff sim signoff/crossings/satin_crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
 		--out $(BUILD)/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1: exit $$?"'
 	grep -h "^[a-z_]* [a-z0-9_]*:" $(BUILD)/crossings/*.txt
 

@@ -53,5 +53,8 @@ xc_d ref vssa cap_cmim w=37.36u l=37.36u
 * sleep switch to the keeper on vref
 xn_sleep out sleep vref vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 xp_sleep out sleep_b vref vdda sg13_hv_pmos w=0.5u l=0.4u ng=1
+* asleep the tail and the pair's well follow out, which the sleep switch holds at vref, so that no node
+* of the ota floats; a floating well under the 400 um pair stopped the asleep operating point at sf_cold
+xn_off_tail tail sleep out vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 .ends

@@ -60,24 +60,24 @@ The plan was reviewed by reading and hand calculation before design, and again l
      - power, whose sleep_ua includes the iref rail
    * - R1. Enabling and disabling the column buffer moved the shared vbp by 3 to 5.5 mV and vref by up to 1 mV, so a frame reset soon after a read carried up to 1.8 fC
      - high
-     - the vref mirror takes its own gate from a diode branch of its own, filtered and shared with no switched block; vraw has a capacitor; vref_bus has its own mirror and follower; the buffer's current sources are short, so its enable kicks vbp about a third as hard
-     - supply_step, which prints the largest vref excursion after each buffer enable, disable and bus reset
+     - the buffer's current sources are short, so its enable kicks vbp about a third as hard; a vref mirror gate of its own, a separate vref_bus mirror and a bias line of its own for the buffer met the 20 uV excursion limit in two trials of satin_bias but missed pedestal_settle, so they are not in the design yet (doc/failures.rst, Reference gate filter)
+     - supply_step, whose frames after each step are reset after a read; open in signoff/pending
    * - R2. At ss_cold with the rail stepped to 2.9 V the stacked-diode cascode bias put the vref mirror's cascode in triode, and vref followed vdda (51 fC)
      - high
-     - wide-swing cascode biases set by rppd drops, and a cascoded sink for the vbp diode
-     - supply_step at ss_cold; power prints the vref cascode's Vds minus Vdsat
+     - wide-swing cascode biases set by rppd drops and a cascoded vbp sink, tried with the reference gate filter and not in the design yet
+     - supply_step at ss_cold, still 51 fC there; noise prints the vref cascode's Vds minus Vdsat; open in signoff/pending
    * - R3. ramp_1us had neither the early-charge record nor the dark frame after full ones
      - medium
      - ramp_1us carries the same records as ramp
      - ramp_1us, which prints inl_early_charge_pct and inl_dark_after_full_pct
    * - R4. A gate filter slow enough to stop the reference's flicker noise holds for milliseconds whatever error the kick leaves, and wake and bias_wake compared with a moment 40 us and 20 us after wake
      - high
-     - kick bypass of the gate filter with a half-size dummy; wake and bias_wake compare with the awake operating point
-     - wake and bias_wake
+     - no slow gate filter is in the design yet, so nothing holds a kick error for milliseconds; the trial filter showed that a Gohm gate node settles wherever leakage puts it, and the next attempt drives the filter from a low-impedance loop
+     - wake and bias_wake, which still compare with a moment 40 us and 20 us after wake
    * - R5. The frame after a rail step resets and reads wholly at the new rail, so its DC shifts add
      - high
-     - a budget per 100 mV of rail: vref and vref_bus 50 uV, OTA 40 uV, buffer 50 uV, store switch and input match 50 uV
-     - supply_step, which prints the shifts of vref, vref_bus and the column per 100 mV
+     - a budget per 100 mV of rail: vref and vref_bus 50 uV, OTA 40 uV, buffer 50 uV, store switch and input match 50 uV; the buffer meets its share (2 uV, 27 uV at ss_cold), the reference does not yet
+     - supply_step, whose stepped frame and the frame after it are judged both ways; open in signoff/pending
    * - R6. An NMOS-only held-side switch has about 0.07 V of overdrive at a 1.65 V dark level with the rail at 2.9 V, and without held-side dummies its channel charge follows vdda
      - high
      - the switches stay complementary with half-size dummies on the held side; held-side PMOS gates turn off at vhigh, about 0.5 V above vref, which removes their gate-induced drain leakage

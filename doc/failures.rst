@@ -68,22 +68,28 @@ Ramp run time
   ramp took 4 min at tt on one core (run by hand with other runs beside it), against 3 min. Playing its controls as PWL with a 50 ns tmax instead of the cosimulation's 10 ns gained about a sixth, because the time goes into the control edges and not the quiet stretches: a frame boundary costs about 200 time points at about 4 Newton iterations each, against 10 points for 500 ns of integration (ramp, first 8.3 us, ngspice rusage). Looser abstol and vntol left the iteration count unchanged. About 300 of the channel's 450 transistors are in the level shifters and control buffers, which every edge exercises.
 
 Reference filter slewing
-  A gate filter of 6 pF on the vref mirror, fed from a 10 uA degenerated diode, was still 150 mV short when the 2 us kick ended (vref 1.21 V at 3 us, bias_wake, schematic, tt). Settling through the diode's 68 kohm within the kick needs under about 1.5 pF, so the mirror was shrunk to 10u/4u and the filter capacitor to 0.65 pF.
+  In a trial of a filtered gate for the vref mirror (not in the design; see Reference gate filter), a gate filter of 6 pF, fed from a 10 uA degenerated diode, was still 150 mV short when the 2 us kick ended (vref 1.21 V at 3 us, bias_wake, schematic, tt). Settling through the diode's 68 kohm within the kick needs under about 1.5 pF, so the trial mirror was shrunk to 10u/4u and the filter capacitor to 0.65 pF.
 
 Pseudo-resistor body effect
-  With its well on vdda, the PMOS pseudo-resistor of the gate filter and its replica switch were off at ss_cold and fs_hot with the rail at 2.9 V, so the filter ranged from 12 Mohm to 500 Gohm and the gate sat 31 mV from the diode (operating point, schematic). Their wells are tied to their source side.
+  In the same trial, with its well on vdda, the PMOS pseudo-resistor of the gate filter and its replica switch were off at ss_cold and fs_hot with the rail at 2.9 V, so the filter ranged from 12 Mohm to 500 Gohm and the gate sat 31 mV from the diode (operating point, schematic). Their wells were then tied to their source side.
 
 Pseudo-resistor replica
-  A 200 nA replica drawn from the reference diode settled slowly after wake and moved the diode by 1 mV when the kick ended (bias_wake, schematic, tt), and pulling its gate to vssa asleep drew 157 uA through it (bias_wake sleep current). The replica now draws from a 1 uA copy branch and is opened by a switch on sleep. A 0.5u/100u pseudo-resistor stopped the awake operating point converging, and 0.5u/80u with a stronger replica converges.
+  In the same trial, a 200 nA replica drawn from the reference diode settled slowly after wake and moved the diode by 1 mV when the kick ended (bias_wake, schematic, tt), and pulling its gate to vssa asleep drew 157 uA through it (bias_wake sleep current). The replica was moved to a 1 uA copy branch and opened by a switch on sleep. A 0.5u/100u pseudo-resistor stopped the awake operating point converging, and 0.5u/80u with a stronger replica converges.
 
 Reference follower tail from the filtered gate
-  A 4 uA follower tail taken from the filtered gate left the follower in triode at fs_hot with the rail at 2.9 V, and vref settled 120 uV late (bias_wake, schematic). The tail is back on vbp, at 8 uA, and running the vbp diode at 5 uA instead of 10 uA doubled the vbp dip at buffer enable to 19 mV (supply_step, schematic, tt).
+  In the same trial, a 4 uA follower tail taken from the filtered gate left the follower in triode at fs_hot with the rail at 2.9 V, and vref settled 120 uV late (bias_wake, schematic). The tail went back on vbp, at 8 uA, and running the vbp diode at 5 uA instead of 10 uA doubled the vbp dip at buffer enable to 19 mV (supply_step, schematic, tt).
 
 Wake reference by series offsets
-  At fs_hot the awake operating point that wake compares with failed to converge when it was reached through offset sources in series with the sleep controls. Altering the PWL of the sleep control (alter @vsleep[pwl]) converges.
+  In the same trial, at fs_hot the awake operating point that a reworked wake bench compared with failed to converge when it was reached through offset sources in series with the sleep controls. Altering the PWL of the sleep control (alter @vsleep[pwl]) converges.
 
 Shunt resistance on a Gohm node
-  With rshunt at 1e13, the 0.15 pA that the shunt draws from the 1.5 V gate node of the vref mirror moved its settled level by -530 uV through the Gohm filter (-53 uV at 1e14, none without a shunt), and wake read 1.97 fC (schematic, tt). The same shunt on the internal nodes of every device on a held node drew about 3 pA and made most of the first cut's droop at tt (-306 uV at 1e13, 2 to 8 uV at 1e15). droop now runs at rshunt 1e15. Any real leakage onto the filter node does what the shunt did, so the filter is being reworked (listed in signoff/pending).
+  In the filtered-gate trial, the 0.15 pA that rshunt 1e13 draws from the 1.5 V gate node of the vref mirror moved its settled level by -530 uV through the Gohm filter (-53 uV at 1e14, none without a shunt), and wake read 1.97 fC (schematic, tt). The same shunt on the internal nodes of every device on a held node drew about 3 pA and made most of the first cut's droop at tt (-306 uV at 1e13, 2 to 8 uV at 1e15), so droop runs at rshunt 1e15.
+
+Reference gate filter
+  Two passes on satin_bias gave the vref mirror a gate of its own, filtered through a PMOS pseudo-resistor of 0.5 to 2 Gohm with a kick bypass, a wide-swing cascode bias set by rppd drops, a separate mirror for vref_bus and, in the second pass, a bias line of its own for the column buffer. The noise of vref came down to 509 to 598 e- at 70 C against 700, the vref excursions after buffer enable, bus reset and disable to at most 16 uV, and the bias current to 49.8 uA (noise, supply_step, bias_wake, schematic, every corner). It still missed pedestal_settle (2.2 to 6.6 fC) and supply_step (0.52 to 0.64 fC), because the Gohm gate node settles for milliseconds to wherever the bench's shunt or any leakage puts it, the kick dummy couples the gate to the kick line so that vref and vref_bus move 160 to 250 uV per 100 mV of rail, and a larger gate capacitor (24 um square) could not be charged through the diode's 50 kohm within the 2 us kick (4.1 mV short). The first cut's satin_bias therefore stays in the design. The next attempt drives the filter from a low-impedance follower loop on the diode branch, so that a gate capacitor of 10 pF or more settles within the kick and the filter resistor can be tens of Mohm.
+
+Floating well of the OTA asleep
+  With the 400u/0.45u input pair, the asleep operating point of wake, supply_step and droop failed at sf_cold (gmin and source stepping, then the transient operating point), and only rshunt 1e12, which failed at tt instead, got through. Asleep the tail and the pair's well floated between off devices, and the 80u/1u pair of the first cut had converged there. A 0.5u/0.45u NMOS switch on sleep now ties the tail to out, which the sleep switch holds at vref.
 
 Store lag through gm alone
   A 120 uA tail and a 400u/0.45u pair cut the integrator lag from 13.5 to 4.6 ns, but the 3.2 kohm rppd left 10.9 ns in sum (noise, tt, 70 C, schematic). The rppd was removed and the store switch drives Cs directly, at the cost of a store lag that follows the level (see doc/signal_path.rst).
@@ -98,7 +104,7 @@ Integrator with no slot tracking
   With no Cs on out, the 1 mS OTA had 41 deg of phase margin in reset at tt (integrator_loop with every slot open, schematic), and the ramp stopped at the reset edge after store4 opened. A 20u/1u mirror and 0.75 pF on out give 63.9 deg or more at every corner for about 1 ns of extra lag, and integrator_loop judges this state too.
 
 Asleep operating point at sf_cold
-  Nodesets on vref, out, bus, vhigh and every level-shifter latch, more gmin and source steps, and the default abstol did not make the asleep operating point of droop converge at sf_cold (schematic). It is listed in signoff/pending.
+  Before the tail switch (see Floating well of the OTA asleep), nodesets on vref, out, bus, vhigh and every level-shifter latch, more gmin and source steps, and the default abstol did not make the asleep operating point of droop converge at sf_cold (schematic).
 
 Buffer cascode compensation
   Feeding the Miller current into the source of an NMOS cascode, to drop the nulling resistor's noise, raised the column noise in the reading state from 137 to 577 uV with the mirror in triode, and to 154 uV with it saturated, because the cascode's own noise is not degenerated above the loop bandwidth and the compensation peaked near 30 MHz (noise deck of the reading state, schematic, tt, 70 C). The Miller capacitor stays on stage1 with a nulling resistor.
