@@ -2,12 +2,14 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build sim test clean
+.PHONY: all build sim test crossings clean
 
 all: build
 	signoff sim signoff/satin.toml exposure --corner tt
 
-build: $(BUILD)/benches/satin_bench_sequencer.vvp $(BUILD)/benches/satin_clock.txt
+CONTROLS := ramp ramp_1us flat
+build: $(BUILD)/benches/satin_bench_sequencer.vvp $(BUILD)/benches/satin_clock.txt \
+	$(CONTROLS:%=$(BUILD)/benches/%_controls.spice)
 
 $(BUILD)/benches/satin_bench_sequencer.vvp: benches/satin_bench_sequencer.sv rtl/satin_sequencer.sv
 	mkdir -p $(dir $@)
@@ -20,11 +22,38 @@ $(BUILD)/benches/satin_clock.txt: Makefile
 	mkdir -p $(dir $@)
 	awk 'BEGIN { for (i = 0; i < 20000; i++) printf "%.9e %s\n", 5e-9 + i * 10e-9, (i % 2 == 0) ? "1s" : "0s" }' > $@
 
+# sequencer records for the PWL decks: frame cycles, stop time, start pulses in ns
+RECORD_ramp := +frame_cycles=100 +stop=92000 +exposure1=1000 +readout1=22000 \
+	+exposure2=31400 +readout2=52400 +exposure3=61800 +readout3=82800
+RECORD_ramp_1us := +frame_cycles=50 +stop=68000 +exposure1=1000 +readout1=14000 \
+	+exposure2=23400 +readout2=36400 +exposure3=45800 +readout3=58800
+RECORD_flat := +frame_cycles=100 +stop=62000 +exposure1=1000 +readout1=22000 \
+	+exposure2=31400 +readout2=52400
+
+$(BUILD)/benches/satin_controls_record.vvp: benches/satin_controls_record.sv rtl/satin_sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s satin_controls_record -o $@ $^
+
+$(BUILD)/benches/%_controls.spice: $(BUILD)/benches/satin_controls_record.vvp benches/satin_controls.py Makefile
+	vvp -n $< $(RECORD_$*) > $(BUILD)/benches/$*_record.txt
+	python3 benches/satin_controls.py < $(BUILD)/benches/$*_record.txt > $@
+
 sim: build
 	signoff sim signoff/satin.toml $(BENCH) --corner tt
 
 test: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# each block's shortest bench at the crossings of the specification's ranges, two at a time
+CROSSINGS := ss_0c_3v0 ss_0c_3v6 ff_70c_3v0 ss_res_bcs_cap_wcs ff_res_wcs_cap_bcs
+CROSSING_BENCHES := level_shifter integrator_loop buffer_loop buffer_settle bias_wake droop
+
+crossings: build
+	mkdir -p $(BUILD)/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	xargs -P 2 -n 2 sh -c 'signoff sim signoff/crossings/satin_crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
+		--out $(BUILD)/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1: exit $$?"'
+	grep -h "^[a-z_]* [a-z0-9_]*:" $(BUILD)/crossings/*.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -24,6 +24,9 @@ cbus in 0 150f
 xdut in out out output_enable output_enable_b vbp vdda_buffer 0 satin_buffer
 ccolumn out 0 2p
 
+* the column starts at 0 V, as after sleep, so that the first read after enable slews it fully
+.ic v(out)=0
+
 .options method=gear reltol=1e-5
 .control
 set num_threads=1
@@ -40,6 +43,12 @@ meas tran off_mirror find v(xdut.mirror) at=0.9u
 meas tran off_stage1 find v(xdut.stage1) at=0.9u
 echo "powered down: tail $&off_tail, mirror $&off_mirror, stage1 $&off_stage1 V"
 
+* error 300 ns after enable, where the bus reset opens, against the level just before the first step
+let enable_at = -1
+let enable_final = -1
+meas tran enable_at find v(out) at=1.3u
+meas tran enable_final find v(out) at=2.99u
+
 * error 400 ns after each step against the level just before the next one
 let fall_at = -1
 let fall_final = 1
@@ -55,6 +64,10 @@ echo "settling error $&fall_error uV falling, $&rise_error uV rising"
 if fall_at > 0 and fall_final < 1 and rise_at > 0 and rise_final < 1.6
   let settle_error = max(fall_error, rise_error)
   echo "settle_error_uv = $&settle_error"
+end
+if enable_at > 0 and enable_final > 1.4
+  let enable_error = 1e6*abs(enable_at-enable_final)
+  echo "enable_error_uv = $&enable_error"
 end
 if abs(off_current) < 1
   let off_current_na = 1e9*abs(off_current)

@@ -71,8 +71,9 @@ isignal 0 in pwl(0 0 5.22u 0 5.221u 0.2u 6.24u 0.2u 6.241u 0 6.44u 0 6.441u 0.4u
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-* rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, near the droop allowance, and with 1e14 or more the asleep operating point fails at some corners
-.options method=gear rshunt=1e13 abstol=1e-11 reltol=1e-5
+* rshunt 1e15, because ngspice also puts it on the internal nodes of every device on a held node,
+* and at 1e13 those shunts drew about 3 pA from a held node at 1.5 V
+.options method=gear rshunt=1e15 abstol=1e-11 reltol=1e-5
 
 .control
 set num_threads=1

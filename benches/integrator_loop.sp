@@ -42,8 +42,12 @@ rheld7 xstorage.held7 vref 1e9 noisy=0
 rheld8 xstorage.held8 vref 1e9 noisy=0
 
 * storage load, slot 1 tracking and the bus held at vref_bus
+* slot 1 opens for the last state, since between store k opening and store k+1 closing no cs loads out
+vstore1 store1 0 {vdd}
+vstore1_b store1_b 0 0
+rheld1 xstorage.held1 vref 1e9 noisy=0
 xstorage out bus vref_bus
-+ vdda 0 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
++ store1 store1_b 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 + vdda 0 vdda 0 satin_storage
 
@@ -67,21 +71,28 @@ cw_vbp vbp 0 50f
 set num_threads=1
 set pmos_devices = ( xp_tail xp_in xp_ref xp_cas_out xp_cas_mir xp_bias_cp xp_bias_cn )
 set nmos_devices = ( xn_cas_mir xn_cas_out xn_mir xn_out xn_bias_cn )
-let pm_list = 0*vector(2)
-let ugf_list = 0*vector(2)
-let gain_list = 0*vector(2)
-let offset_list = 1e3+0*vector(2)
-let margin_list = -1e3+0*vector(2)
-let settle_list = 1e3+0*vector(2)
-let measured = 0*vector(2)
+let pm_list = 0*vector(3)
+let ugf_list = 0*vector(3)
+let gain_list = 0*vector(3)
+let offset_list = 1e3+0*vector(3)
+let margin_list = -1e3+0*vector(3)
+let settle_list = 1e3+0*vector(3)
+let measured = 0*vector(3)
 let k = 0
 
-* state 0 is reset closed, state 1 is integrating with reset open
+* state 0 is reset closed, state 1 is integrating with reset open,
+* state 2 is reset closed with every slot open
 * fresh plots each time, so that a failed analysis leaves nothing stale behind
-foreach state reset integrating
+foreach state reset integrating reset_unloaded
   if k = 1
     alter vreset dc = 0
     alter vreset_b dc = $supply_level
+  end
+  if k = 2
+    alter vreset dc = $supply_level
+    alter vreset_b dc = 0
+    alter vstore1 dc = 0
+    alter vstore1_b dc = $supply_level
   end
   destroy all
   op
@@ -138,7 +149,7 @@ end
 * a transient operating point that ngspice falls back to leaves the vref filter unsettled, so drive must equal vref
 let pass_op = 1
 let k = 0
-foreach state reset integrating
+foreach state reset integrating reset_unloaded
   let offset = offset_list[k]
   let margin = margin_list[k]
   let settle = settle_list[k]
@@ -163,7 +174,7 @@ foreach state reset integrating
   end
   let k = k+1
 end
-if pass_op > 0 and measured[0] > 0 and measured[1] > 0
+if pass_op > 0 and measured[0] > 0 and measured[1] > 0 and measured[2] > 0
   let phase_margin = vecmin(pm_list)
   echo "phase_margin_deg = $&phase_margin"
 end

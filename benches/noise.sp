@@ -70,12 +70,16 @@ let settle_list = 1e3+0*vector(3)
 
 * results cross plots as strings, each starting from a sentinel
 set kelvin = -1
+set vref_cascode_margin = -1e3
 set cf = -1
 set cd = -1
 set cs = -1
 set ota_frozen_v = -1
 set vref_v = -1
 set integrating_v = -1
+set integrating_white_v = -1
+set out_lag_ns = -1000
+set held_lag_ns = -1000
 set reading_v = -1
 set gain_out = -1
 set gain_held = -1
@@ -113,6 +117,8 @@ foreach state reset integrating reading
     let value = -1
     let value = @c.xchannel.xstorage.xcs1.c1[capacitance]
     set cs = "$&value"
+    let value = 1e3*(@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vds]-@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vdss])
+    set vref_cascode_margin = "$&value"
   end
   let offset = 1e3*(v(xchannel.integrator_out)-v(xchannel.vref))
   let settle = 1e3*(v(xchannel.xbias.drive)-v(xchannel.vref))
@@ -178,6 +184,18 @@ foreach state reset integrating reading
       let value = 2*pi*10e3*held_transfer
       set gain_held = "$&value"
     end
+
+    * lag: phase short of the ideal +90 deg of -1/(s Cf) at 500 khz, as a delay
+    let out_phase = -10
+    let held_phase = -10
+    meas ac out_phase find vp(xchannel.integrator_out) at=500k
+    meas ac held_phase find vp(xchannel.xstorage.held1) at=500k
+    if out_phase > -10 and held_phase > -10
+      let value = 1e9*(pi/2-out_phase)/(2*pi*500e3)
+      set out_lag_ns = "$&value"
+      let value = 1e9*(pi/2-held_phase)/(2*pi*500e3)
+      set held_lag_ns = "$&value"
+    end
     alter isignal acmag = 0
     alter ireference acmag = 1
     destroy all
@@ -194,6 +212,13 @@ foreach state reset integrating reading
     noise v(xchannel.xstorage.held1) isignal dec 20 1k 10g
     let value = onoise_total
     set integrating_v = "$&value"
+
+    * white part, above the flicker corners of the signal path
+    destroy all
+    let value = -1
+    noise v(xchannel.xstorage.held1) isignal dec 20 1meg 10g
+    let value = onoise_total
+    set integrating_white_v = "$&value"
   end
 
   * reading: bus capacitance and buffer gain, column noise
@@ -239,6 +264,9 @@ foreach state reset integrating reading
   let k = k+1
 end
 
+* headroom of the vref mirror cascode in the reset state
+echo vref_cascode_vds_minus_vdsat_mv = $vref_cascode_margin
+
 * every term rests on these, so a sentinel left in any of them stops the figure
 let kelvin = $kelvin
 let cf = $cf
@@ -247,6 +275,9 @@ let cs = $cs
 let ota_frozen_v = $ota_frozen_v
 let vref_v = $vref_v
 let integrating_v = $integrating_v
+let integrating_white_v = $integrating_white_v
+let out_lag_ns = $out_lag_ns
+let held_lag_ns = $held_lag_ns
 let reading_v = $reading_v
 let gain_out = $gain_out
 let gain_held = $gain_held
@@ -257,7 +288,10 @@ let measured = 1
 if kelvin < 0 or cf < 0 or cd < 0 or cs < 0
   let measured = 0
 end
-if ota_frozen_v < 0 or vref_v < 0 or integrating_v < 0 or reading_v < 0
+if ota_frozen_v < 0 or vref_v < 0 or integrating_v < 0 or reading_v < 0 or integrating_white_v < 0
+  let measured = 0
+end
+if out_lag_ns < -999 or held_lag_ns < -999
   let measured = 0
 end
 if gain_out < 0 or gain_held < 0 or noise_gain < 0 or read_capacitance < 0 or buffer_gain < 0
@@ -291,6 +325,12 @@ if measured > 0 and pass_op > 0
   echo read_gain_mv_per_pc = $&read_gain_mv_per_pc
   echo noise_gain = $&noise_gain
 
+  * lag of the integrator loop, and of the store path behind it
+  let store_lag_ns = held_lag_ns-out_lag_ns
+  echo integrator_lag_ns = $&out_lag_ns
+  echo store_lag_ns = $&store_lag_ns
+  echo signal_lag_ns = $&held_lag_ns
+
   * formula terms
   let reset_inverting_e = sqrt(kt*cf)/q
   let reset_reference_e = sqrt(kt*cf^2/cd)/q
@@ -302,6 +342,7 @@ if measured > 0 and pass_op > 0
   let ota_frozen_e = ota_frozen_v*(noise_gain-1)/gain_out/q
   let vref_e = vref_v/gain_out/q
   let integrating_e = integrating_v/gain_held/q
+  let integrating_white_e = integrating_white_v/gain_held/q
   let reading_e = reading_v/gain_read/q
 
   echo reset_inverting_e = $&reset_inverting_e
@@ -309,6 +350,7 @@ if measured > 0 and pass_op > 0
   echo ota_frozen_e = $&ota_frozen_e
   echo vref_e = $&vref_e
   echo integrating_e = $&integrating_e
+  echo integrating_white_e = $&integrating_white_e
   echo bus_reset_e = $&bus_reset_e
   echo reading_e = $&reading_e
   echo leakage_e = $&leakage_e

@@ -32,20 +32,9 @@ isignal 0 in pwl(0 0 36.5266u 0 36.5366u 0.1u 38.7266u 0.1u 38.7366u 0 38.7466u 
 + 73.5966u 0.7u 75.7866u 0.7u 75.7966u 0 75.8066u 0 75.8166u 0.823529u 77.6066u 0.823529u 77.6166u 0
 + 78.0266u 0 78.0366u 0.7u 80.2266u 0.7u 80.2366u 0)
 
-* sequencer: dark exposure at 1 us, ramp at 31.4 us, full and early at 61.8 us, each read back at once
+* sequencer, recorded from the RTL and played as PWL: dark exposure at 1 us, ramp at 31.4 us, full and early at 61.8 us, each read back at once
 * frame k's reset opens near 3.01 + 2.22 (k - 1) us after its start pulse
-vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
-vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0 31.4u 0 31.402u {vddl} 31.44u {vddl} 31.442u 0
-+ 61.8u 0 61.802u {vddl} 61.84u {vddl} 61.842u 0)
-vstart_readout start_readout 0 pwl(0 0 22u 0 22.002u {vddl} 22.04u {vddl} 22.042u 0 52.4u 0 52.402u {vddl} 52.44u {vddl} 52.442u 0
-+ 82.8u 0 82.802u {vddl} 82.84u {vddl} 82.842u 0)
-vhigh high 0 {vddl}
-* frame_cycles = 100
-xcontrols reset_n start_exposure start_readout 0
-+ 0 high high 0 0 high 0 0 vddl
-+ sleep kick reset store1 store2 store3 store4 store5 store6 store7 store8
-+ read1 read2 read3 read4 read5 read6 read7 read8 bus_reset output_enable sample
-+ satin_sequenced_controls
+.include ../build/benches/ramp_controls.spice
 
 * held nodes start at a full-scale level, so that precharge is exercised
 .ic v(xchannel.xstorage.held1)=0.75 v(xchannel.xstorage.held2)=0.75 v(xchannel.xstorage.held3)=0.75
@@ -58,11 +47,11 @@ xcontrols reset_n start_exposure start_readout 0
 set num_threads=1
 save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
 * the run stops 10 ns after the last read
-tran 1n 91.72u 0 10n
+tran 1n 91.72u 0 50n
 
 * integration window of every frame
-* the cosim places control edges up to a few tens of ns off the clock, so charge is the current times the window
-* that each frame really had, and a window more than 50 ns off the signal's timing fails the run
+* charge is the current times the window that each frame had, and a window more than 50 ns off
+* the signal's timing fails the run
 let ok = 1
 compose exposure_start values 1e-6 31.4e-6 61.8e-6
 compose current values 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0e-6 0.1e-6 0.2e-6 0.3e-6 0.4e-6 0.5e-6 0.6e-6 0.7e-6 0.7e-6 0.823529e-6 0.7e-6 0.823529e-6 0.7e-6 0.823529e-6 0.7e-6 0e-6

@@ -1,5 +1,5 @@
 // the Icarus shim of d_cosim takes one time unit as the rollback it tolerates
-// when ngspice rejects a step, so the unit is 10 ns and decks keep tmax at 10 ns
+// when ngspice rejects a step, so the unit is 10 ns and decks keep tmax at 10 ns or less
 `timescale 10ns / 10ns
 
 module satin_bench_sequencer (

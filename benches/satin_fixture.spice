@@ -16,10 +16,10 @@ xout iref diode irail irail sg13_hv_pmos w=10u l=2u
 .ends
 
 * sequencer in the loop, its outputs bridged with explicit edges into sg13g2_buf_1 on vddl
-* the Verilog sees each clock edge late by half its 10 ns unit and answers on the next analog step,
-* which can be 10 ns later, so outputs are sent with an 11 ns delay; with a delay shorter than that
-* step, d_cosim cuts the analog step back into the past and ngspice stops with 'timestep too small'
-.model satin_sequencer_cosim d_cosim simulation="ivlng" delay=11n
+* the Verilog answers up to one 10 ns unit after a clock edge, on an analog step of up to 10 ns,
+* so outputs are sent with a 25 ns delay; with a delay shorter than both together, d_cosim cuts the
+* analog step back into the past and ngspice stops with 'timestep too small'
+.model satin_sequencer_cosim d_cosim simulation="ivlng" delay=25n
 + sim_args=["$ROOT/build/benches/satin_bench_sequencer.vvp"]
 .model satin_to_digital adc_bridge in_low=0.3 in_high=0.6 rise_delay=10p fall_delay=10p
 .model satin_clock d_source input_file="$ROOT/build/benches/satin_clock.txt"

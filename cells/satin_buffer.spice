@@ -1,28 +1,30 @@
 .subckt satin_buffer in out fb output_enable output_enable_b vbp vdda vssa
 
-* 10 ua tail, so the output slews from a full-scale read back to vref within the bus reset
-* the enable switches sit on the drains, so that enabling leaves the shared vbp undisturbed
-xmp_tail tail_source vbp vdda vdda sg13_hv_pmos w=10u l=2u
+* tail, 12 ua
+* the current sources on vbp are short so that little gate charge moves on vbp when their drains are switched
+xmp_tail tail_source vbp vdda vdda sg13_hv_pmos w=5.5u l=1u
 xmp_enable_tail tail output_enable_b tail_source vdda sg13_hv_pmos w=4u l=0.4u
 
-* input pair in its own well, narrow so that its gate charge, which the floating bus shares
-* when a read closes, stays small, and so that the doubled tail keeps the ugf near 5 mhz
-xmp_in1 mirror fb tail tail sg13_hv_pmos w=10u l=1u
-xmp_in2 stage1 in tail tail sg13_hv_pmos w=10u l=1u
+* input pair in its own well, about 80 us
+* small gate area, because the bus gate charge that moves while the output slews after enable
+* must have returned before the bus reset opens
+xmp_in1 mirror fb tail tail sg13_hv_pmos w=12u l=0.5u ng=4
+xmp_in2 stage1 in tail tail sg13_hv_pmos w=12u l=0.5u ng=4
 
-* mirror load, long l keeps its gm and noise low
-xmn_mirror1 mirror mirror vssa vssa sg13_hv_nmos w=2u l=3u
-xmn_mirror2 stage1 mirror vssa vssa sg13_hv_nmos w=2u l=3u
+* mirror load, long l keeps its gm well below the pair's, and its gate near the level of stage1
+xmn_mirror1 mirror mirror vssa vssa sg13_hv_nmos w=8u l=3u
+xmn_mirror2 stage1 mirror vssa vssa sg13_hv_nmos w=8u l=3u
 
-* second stage, short l keeps its gate load and the output pole low and high
-xmn_out out stage1 vssa vssa sg13_hv_nmos w=20u l=1u ng=4
-* 25 ua source, 2.5x the bias diode
-xmp_load load_source vbp vdda vdda sg13_hv_pmos w=25u l=2u ng=5
+* second stage, wide so that its gm of 0.4 ms keeps the load's share of the column noise low
+xmn_out out stage1 vssa vssa sg13_hv_nmos w=48u l=1u ng=12
+* 27 ua source, the column and the miller capacitor rise at about 6 v/us
+xmp_load load_source vbp vdda vdda sg13_hv_pmos w=12u l=1u ng=2
 xmp_enable_load out output_enable_b load_source vdda sg13_hv_pmos w=10u l=0.4u ng=2
 
-* miller compensation, 1.35 pF
-xr_zero stage1 zero vssa rppd w=1u l=10u
-xc_miller zero out cap_cmim w=30u l=30u
+* miller compensation, 2.4 pf for 5 mhz
+* the nulling resistor stays below 1/gm of the output device, because its noise reaches the column directly
+xr_zero stage1 zero vssa rppd w=1u l=5u
+xc_miller zero out cap_cmim w=40u l=40u
 
 * off state, every internal node pulled low so the pair and second stage stay off
 xmn_tail_off tail output_enable_b vssa vssa sg13_hv_nmos w=1u l=0.5u

@@ -44,6 +44,28 @@ xstorage integrator_out bus vref_bus
 xbuffer bus out out output_enable_h output_enable_hb vbp vdda vssa satin_buffer
 
 * estimated wire loads
+* 1.2 V control wires from the sequencer, without which a bare gate node at a buffer output stalls the time step
+cw_sleep sleep vssa 20f
+cw_kick kick vssa 20f
+cw_reset reset vssa 20f
+cw_store1 store1 vssa 20f
+cw_store2 store2 vssa 20f
+cw_store3 store3 vssa 20f
+cw_store4 store4 vssa 20f
+cw_store5 store5 vssa 20f
+cw_store6 store6 vssa 20f
+cw_store7 store7 vssa 20f
+cw_store8 store8 vssa 20f
+cw_read1 read1 vssa 20f
+cw_read2 read2 vssa 20f
+cw_read3 read3 vssa 20f
+cw_read4 read4 vssa 20f
+cw_read5 read5 vssa 20f
+cw_read6 read6 vssa 20f
+cw_read7 read7 vssa 20f
+cw_read8 read8 vssa 20f
+cw_bus_reset bus_reset vssa 20f
+cw_output_enable output_enable vssa 20f
 cw_in in vssa 30f
 cw_ref ref vssa 30f
 cw_vref vref vssa 50f

@@ -27,4 +27,13 @@ xmp_out out node_d vdda vdda sg13_hv_pmos w=4u l=0.4u
 xmn_out out node_d vssa vssa sg13_hv_nmos w=2u l=0.45u
 xmp_out_b out_b node_c vdda vdda sg13_hv_pmos w=4u l=0.4u
 xmn_out_b out_b node_c vssa vssa sg13_hv_nmos w=2u l=0.45u
+
+* estimated wire loads of the undrawn cell, 2 ff a node
+* a latch node with only device capacitance lets the time step collapse when the latch flips
+cw_in_b in_b vssa 2f
+cw_node_a node_a vssa 2f
+cw_node_b node_b vssa 2f
+cw_node_c node_c vssa 2f
+cw_node_d node_d vssa 2f
+cw_node_e node_e vssa 2f
 .ends

@@ -24,8 +24,8 @@ The plan was reviewed by reading and hand calculation before design, and again l
      - integrator_loop and noise print their operating-point check for each state
    * - Store lag depends on level with a small switch
      - medium
-     - rppd in series with a switch of about an eighth of its resistance
-     - ramp
+     - first an rppd in series with a switch of about an eighth of its resistance; since the second round the switch drives Cs directly, because the rppd's lag cost more INL with early-ending charge than its level dependence saved
+     - ramp at every corner, whose plain ramp record carries the level dependence
    * - vref followed vdda, so a rail step moved the read and the next pedestal
      - medium
      - vref referenced to vssa through rppd
@@ -52,9 +52,41 @@ The plan was reviewed by reading and hand calculation before design, and again l
      - ramp, whose record of a dark frame after seven full ones is judged in inl_pct
    * - The store lag follows the current at the end of a frame and not its charge, so a pulse that ends early reads up to 1.5 % of full scale high with a 30 ns store path
      - medium
-     - store path tau cut to about 5 ns (4.2 kohm rppd, a wider switch and dummies)
+     - store path tau cut to about 5 ns, and in the second round the rppd removed and the OTA's gm tripled (doc/signal_path.rst)
      - ramp, whose frames with charge ending 300 ns before the store opens are judged on the same line
    * - The sleep current left out the 10 uA of iref, which a common power-down keeps sinking
      - medium
      - satin_bias opens the iref path with a series switch asleep
      - power, whose sleep_ua includes the iref rail
+   * - R1. Enabling and disabling the column buffer moved the shared vbp by 3 to 5.5 mV and vref by up to 1 mV, so a frame reset soon after a read carried up to 1.8 fC
+     - high
+     - the buffer's current sources are short, so its enable kicks vbp about a third as hard; a vref mirror gate of its own, a separate vref_bus mirror and a bias line of its own for the buffer met the 20 uV excursion limit in two trials of satin_bias but missed pedestal_settle, so they are not in the design yet (doc/failures.rst, Reference gate filter)
+     - supply_step, whose frames after each step are reset after a read; open in signoff/pending
+   * - R2. At ss_cold with the rail stepped to 2.9 V the stacked-diode cascode bias put the vref mirror's cascode in triode, and vref followed vdda (51 fC)
+     - high
+     - wide-swing cascode biases set by rppd drops and a cascoded vbp sink, tried with the reference gate filter and not in the design yet
+     - supply_step at ss_cold, still 51 fC there; noise prints the vref cascode's Vds minus Vdsat; open in signoff/pending
+   * - R3. ramp_1us had neither the early-charge record nor the dark frame after full ones
+     - medium
+     - ramp_1us carries the same records as ramp
+     - ramp_1us, which prints inl_early_charge_pct and inl_dark_after_full_pct
+   * - R4. A gate filter slow enough to stop the reference's flicker noise holds for milliseconds whatever error the kick leaves, and wake and bias_wake compared with a moment 40 us and 20 us after wake
+     - high
+     - no slow gate filter is in the design yet, so nothing holds a kick error for milliseconds; the trial filter showed that a Gohm gate node settles wherever leakage puts it, and the next attempt drives the filter from a low-impedance loop
+     - wake and bias_wake, which still compare with a moment 40 us and 20 us after wake
+   * - R5. The frame after a rail step resets and reads wholly at the new rail, so its DC shifts add
+     - high
+     - a budget per 100 mV of rail: vref and vref_bus 50 uV, OTA 40 uV, buffer 50 uV, store switch and input match 50 uV; the buffer meets its share (2 uV, 27 uV at ss_cold), the reference does not yet
+     - supply_step, whose stepped frame and the frame after it are judged both ways; open in signoff/pending
+   * - R6. An NMOS-only held-side switch has about 0.07 V of overdrive at a 1.65 V dark level with the rail at 2.9 V, and without held-side dummies its channel charge follows vdda
+     - high
+     - the switches stay complementary with half-size dummies on the held side; held-side PMOS gates turn off at vhigh, about 0.5 V above vref, which removes their gate-induced drain leakage
+     - droop, which prints each held node's level and drift, and supply_step at ss_cold and fs_hot
+   * - R7. A 5 ns lag costs 0.25 % at 2 us, so the first INL table summed to 0.57 %
+     - medium
+     - INL judged on the measured records rather than on the table; lag measured by the noise bench
+     - ramp and ramp_1us; doc/signal_path.rst
+   * - R8. At a fixed gm the OTA's white noise on the held node grows as the lag shrinks
+     - high
+     - lag, gm, noise and power sized together: 120 uA tail, 400u/0.45u pair, mirror gm about 0.4 of the pair's
+     - noise, which prints integrator_lag_ns, store_lag_ns and integrating_white_e; the table of doc/signal_path.rst

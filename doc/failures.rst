@@ -47,7 +47,7 @@ Sleep entry at the end of an exposure
   The exposure transient stopped with 'timestep too small' on vdda at the edge after the last store opened, at tt with one set of tolerances and at sf_cold with another. On that edge reset closed, the sleep switch closed and every bias collapsed at once. The sequencer now closes reset (or, after a readout, bus_reset) ahead of sleep, in a phase of its own, so the nodes are tied together while the OTA and the buffer are still biased. With one cycle in that phase the ramp still stopped at the sleep edge after a full-scale readout, while vref_bus was recovering from an 80 mV dip that the bus reset had just caused (ramp, schematic, tt). The phase now lasts 15 cycles, so the vref_bus follower has settled before the bias goes off. The remaining failures were in the cosimulation (see Cosimulation output delay).
 
 Cosimulation output delay
-  With d_cosim's default 1 ns output delay, and later with 6 ns, the exposure transient stopped with 'timestep too small' at a control edge (reset close, sleep, output_enable) at one corner or another, in a different place for each set of tolerances. d_cosim runs the Verilog only after an analog step has been accepted, and when the step after a clock edge was longer than the delay, it placed a breakpoint back in the past and the step collapsed. The clock edges are 10 ns apart, so no step after an edge exceeds 10 ns, and an 11 ns delay lets every output through directly. The exposure then completed at all five corners (exposure, schematic, run by hand before CI).
+  With d_cosim's default 1 ns output delay, and later with 6 ns, the exposure transient stopped with 'timestep too small' at a control edge (reset close, sleep, output_enable) at one corner or another, in a different place for each set of tolerances. d_cosim runs the Verilog only after an analog step has been accepted, and when the step after a clock edge was longer than the delay, it placed a breakpoint back in the past and the step collapsed. The clock edges are 10 ns apart, so no step after an edge exceeds 10 ns, and an 11 ns delay lets every output through directly. The exposure then completed at all five corners (exposure, schematic, run by hand before CI). With the repaired blocks the exposure stopped again at tt, at 9.94 us on a store edge (schematic, run by hand), because the Verilog's answer can lie a whole 10 ns unit behind the edge as well as one analog step. With a 25 ns delay the same run read 8 frames, as it did with the 11 ns delay and a 5 ns tmax.
 
 Buffer enable disturbed the bias
   The buffer was switched on by passing vbp to its own bias gate, which sat at vdda while disabled. Enabling it shared that charge onto vbp (2276 to 2319 mV), the vref mirror current fell, vraw dropped by 300 mV, and vref_bus was 150 mV low when the first bus reset opened, so the first read after wake came out 11 mV low (supply_step, schematic, tt). The buffer's tail and load now keep their gates on vbp and are switched on their drains.
@@ -61,5 +61,59 @@ Wide store switch
 Shunt resistance in the PWL benches
   With rshunt at 1e15 and reltol at 1e-5, the asleep operating point of wake, supply_step and droop failed at sf_cold and in seven of eight mismatch samples of wake and supply_step, and power converged only through ngspice's transient fallback (CI run, schematic). At 1e14 it failed at tt instead. At 1e13 the wake operating point converged at all five corners and in three mismatch samples (run by hand), and a 1.5 V held node loses 150 fA to the shunt, 17 uV over a 100 us hold.
 
-Second-round blocks withdrawn
-  A repaired integrator (120 uA tail, 400u/0.45u pair), a storage bank whose held-side PMOS switches turn off at vhigh, and a quieter column buffer met inl (0.25 to 0.40 %), droop (3.9 to 49 uV) and every row the first cut met, at every corner where they gave a value (CI run at commit 571fb57, schematic). The exposure bench stopped with 'timestep too small' in the cosimulation at tt and sf_cold, so function and function_typical gave no value, and with a 5 ns tmax it stopped at four corners. The channel was returned to the first cut until the exposure runs through at every corner; the repaired blocks, their benches and notes are in the history at commit 25f1642.
+Time step at a control edge
+  The flat bench lost mismatch sample 2 to 'timestep too small' on vdda at 56.48 us, where read2 closes (CI run at commit 566b625, and again by hand at tt with two samples), and ramp stopped the same way at a store edge and at a sleep edge once the blocks were repaired. The level shifters' latch nodes and their 1.2 V inputs had only device capacitance, and the step collapsed when a latch flipped. Each failing run went through when only the failing edge was moved by 0.5 ns, which pointed at the numerics of those bare nodes rather than at the circuit's behaviour. With 2 fF of estimated wire on every internal node of satin_level_shifter and 20 fF on each of the 21 control inputs in satin_channel, both samples of flat ran through with the repaired blocks (schematic, run by hand at tt). With the same wire loads the cosimulated ramp ran through as well (0.23 % at tt, schematic, run by hand). ramp, ramp_1us and flat now play the sequencer's controls as PWL sources recorded from the RTL in Icarus at build time (benches/satin_controls_record.sv and benches/satin_controls.py), which ran the ramp in 4.4 min against 5.3 min cosimulated on the same loaded machine and leaves the d_cosim timing hazards (see Cosimulation output delay) to exposure alone.
+
+Ramp run time
+  ramp took 4 min at tt on one core (run by hand with other runs beside it), against 3 min. Playing its controls as PWL with a 50 ns tmax instead of the cosimulation's 10 ns gained about a sixth, because the time goes into the control edges and not the quiet stretches: a frame boundary costs about 200 time points at about 4 Newton iterations each, against 10 points for 500 ns of integration (ramp, first 8.3 us, ngspice rusage). Looser abstol and vntol left the iteration count unchanged. About 300 of the channel's 450 transistors are in the level shifters and control buffers, which every edge exercises.
+
+Reference filter slewing
+  In a trial of a filtered gate for the vref mirror (not in the design; see Reference gate filter), a gate filter of 6 pF, fed from a 10 uA degenerated diode, was still 150 mV short when the 2 us kick ended (vref 1.21 V at 3 us, bias_wake, schematic, tt). Settling through the diode's 68 kohm within the kick needs under about 1.5 pF, so the trial mirror was shrunk to 10u/4u and the filter capacitor to 0.65 pF.
+
+Pseudo-resistor body effect
+  In the same trial, with its well on vdda, the PMOS pseudo-resistor of the gate filter and its replica switch were off at ss_cold and fs_hot with the rail at 2.9 V, so the filter ranged from 12 Mohm to 500 Gohm and the gate sat 31 mV from the diode (operating point, schematic). Their wells were then tied to their source side.
+
+Pseudo-resistor replica
+  In the same trial, a 200 nA replica drawn from the reference diode settled slowly after wake and moved the diode by 1 mV when the kick ended (bias_wake, schematic, tt), and pulling its gate to vssa asleep drew 157 uA through it (bias_wake sleep current). The replica was moved to a 1 uA copy branch and opened by a switch on sleep. A 0.5u/100u pseudo-resistor stopped the awake operating point converging, and 0.5u/80u with a stronger replica converges.
+
+Reference follower tail from the filtered gate
+  In the same trial, a 4 uA follower tail taken from the filtered gate left the follower in triode at fs_hot with the rail at 2.9 V, and vref settled 120 uV late (bias_wake, schematic). The tail went back on vbp, at 8 uA, and running the vbp diode at 5 uA instead of 10 uA doubled the vbp dip at buffer enable to 19 mV (supply_step, schematic, tt).
+
+Wake reference by series offsets
+  In the same trial, at fs_hot the awake operating point that a reworked wake bench compared with failed to converge when it was reached through offset sources in series with the sleep controls. Altering the PWL of the sleep control (alter @vsleep[pwl]) converges.
+
+Shunt resistance on a Gohm node
+  In the filtered-gate trial, the 0.15 pA that rshunt 1e13 draws from the 1.5 V gate node of the vref mirror moved its settled level by -530 uV through the Gohm filter (-53 uV at 1e14, none without a shunt), and wake read 1.97 fC (schematic, tt). The same shunt on the internal nodes of every device on a held node drew about 3 pA and made most of the first cut's droop at tt (-306 uV at 1e13, 2 to 8 uV at 1e15), so droop runs at rshunt 1e15.
+
+Reference gate filter
+  Two passes on satin_bias gave the vref mirror a gate of its own, filtered through a PMOS pseudo-resistor of 0.5 to 2 Gohm with a kick bypass, a wide-swing cascode bias set by rppd drops, a separate mirror for vref_bus and, in the second pass, a bias line of its own for the column buffer. The noise of vref came down to 509 to 598 e- at 70 C against 700, the vref excursions after buffer enable, bus reset and disable to at most 16 uV, and the bias current to 49.8 uA (noise, supply_step, bias_wake, schematic, every corner). It still missed pedestal_settle (2.2 to 6.6 fC) and supply_step (0.52 to 0.64 fC), because the Gohm gate node settles for milliseconds to wherever the bench's shunt or any leakage puts it, the kick dummy couples the gate to the kick line so that vref and vref_bus move 160 to 250 uV per 100 mV of rail, and a larger gate capacitor (24 um square) could not be charged through the diode's 50 kohm within the 2 us kick (4.1 mV short). The first cut's satin_bias therefore stays in the design. The next attempt drives the filter from a low-impedance follower loop on the diode branch, so that a gate capacitor of 10 pF or more settles within the kick and the filter resistor can be tens of Mohm.
+
+Floating well of the OTA asleep
+  With the 400u/0.45u input pair, the asleep operating point of wake, supply_step and droop failed at sf_cold (gmin and source stepping, then the transient operating point), and only rshunt 1e12, which failed at tt instead, got through. Asleep the tail and the pair's well floated between off devices, and the 80u/1u pair of the first cut had converged there. A 0.5u/0.45u NMOS switch on sleep now ties the tail to out, which the sleep switch holds at vref.
+
+Store lag through gm alone
+  A 120 uA tail and a 400u/0.45u pair cut the integrator lag from 13.5 to 4.6 ns, but the 3.2 kohm rppd left 10.9 ns in sum (noise, tt, 70 C, schematic). The rppd was removed and the store switch drives Cs directly, at the cost of a store lag that follows the level (see doc/signal_path.rst).
+
+Cascode bias diode
+  A 1u/8u vcn diode let vcn float asleep, so the droop operating point failed at tt, and it put the output cascode in triode at vref - 0.86 V at ff_hot, where ramp read 0.87 % (schematic). The diode is back at 1u/4u with 80u/0.5u cascodes, and an NMOS switch grounds vcn asleep.
+
+Held-side PMOS leakage
+  Held-side PMOS switches with their gates at vdda leaked about 2 pA each by gate-induced drain leakage, even at 0.5 um width, over a 0.49 V held level at ff_hot (leakage deck, 70 C, schematic). They now turn off at vhigh, about 0.5 V above vref, which brought droop at ff_hot from 1035 to 42 uV. A clamp with its body on vdda put vhigh at 2.45 to 2.64 V, too high, so the clamp sits in its own well.
+
+Integrator with no slot tracking
+  With no Cs on out, the 1 mS OTA had 41 deg of phase margin in reset at tt (integrator_loop with every slot open, schematic), and the ramp stopped at the reset edge after store4 opened. A 20u/1u mirror and 0.75 pF on out give 63.9 deg or more at every corner for about 1 ns of extra lag, and integrator_loop judges this state too.
+
+Asleep operating point at sf_cold
+  Before the tail switch (see Floating well of the OTA asleep), nodesets on vref, out, bus, vhigh and every level-shifter latch, more gmin and source steps, and the default abstol did not make the asleep operating point of droop converge at sf_cold (schematic).
+
+Buffer cascode compensation
+  Feeding the Miller current into the source of an NMOS cascode, to drop the nulling resistor's noise, raised the column noise in the reading state from 137 to 577 uV with the mirror in triode, and to 154 uV with it saturated, because the cascode's own noise is not degenerated above the loop bandwidth and the compensation peaked near 30 MHz (noise deck of the reading state, schematic, tt, 70 C). The Miller capacitor stays on stage1 with a nulling resistor.
+
+Buffer Miller capacitor scaled with the pair
+  Doubling Cc to 5 pF with the tail current and pair width left the column noise at 120 uV and the phase margin at 52 deg, and with 2.5 pF and a 20 uA load the rising 0.8 V step was 873 uV short at 400 ns (buffer_loop, buffer_settle, schematic, tt). The output node sets a floor of about 60 uV whatever Cc is.
+
+Buffer pair and the first read after wake
+  A 2.9 pF Miller capacitor with a 28u/0.8u pair met buffer_settle at every corner, but the first dark read after wake came out 1.6 mV low at fs_hot (wake 3.46 fC, schematic). The column starts near 0 V and slewed through the whole bus reset, while the bus-side pair device pushed 50 mV into vref_bus. A 12u/0.5u pair, 2.4 pF and a 27 uA load bring the two reads within 0.02 fC.
+
+Buffer enable kick on vbp
+  A 13 to 38 fF capacitor from output_enable to vbp added a spike and left the dip, which builds over tens of ns as the current sources' drains settle, and a 100 kohm, 0.6 pF filter on the load gate held the load current back for hundreds of ns (buffer_settle 5 uV, schematic, tt). The kick was cut at its source with l=1u current sources of a quarter of the gate area. Shorter ones (l=0.5u, 0.8u) lowered the step to 3 to 6 mV but raised the buffer's shift per 100 mV of rail to about 50 uV at ss_cold.
