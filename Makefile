@@ -2,7 +2,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build sim test crossings clean
+.PHONY: all build layout layout_plots sim test crossings clean
 
 all: build
 	signoff sim signoff/satin.toml exposure --corner tt
@@ -38,10 +38,24 @@ $(BUILD)/benches/%_controls.spice: $(BUILD)/benches/satin_controls_record.vvp be
 	vvp -n $< $(RECORD_$*) > $(BUILD)/benches/$*_record.txt
 	python3 benches/satin_controls.py < $(BUILD)/benches/$*_record.txt > $@
 
+# drawn blocks, one klayout.db script each; PYTHON_EXE must have the klayout module
+PYTHON_EXE ?= python3
+LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/satin_*.py))
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.py
+	mkdir -p $(dir $@) $(BUILD)/layout/tmp.$*
+	TMPDIR=$(abspath $(BUILD))/layout/tmp.$* $(PYTHON_EXE) $< $@
+
+# the layout plots in doc/ are committed, so they are written only on request
+layout_plots: layout
+	for cell in $(LAYOUTS); do TMPDIR=$(abspath $(BUILD))/layout/tmp.$$cell \
+		$(PYTHON_EXE) layout/$$cell.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
 sim: build
 	signoff sim signoff/satin.toml $(BENCH) --corner tt
 
-test: build
+test: build layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossings of the specification's ranges, two at a time
