@@ -13,6 +13,10 @@ xp_high_pull vhigh vssa vdda vdda sg13_hv_pmos w=0.3u l=200u
 xp_high_clamp vssa vref vhigh vhigh sg13_hv_pmos w=4u l=1u
 xc_high vhigh vssa cap_cmim w=26u l=26u
 
+* dummy cs at each end of the drawn row, both plates on vssa, so the end slots see the same neighbours as the rest
+xcs_dummy_left vssa vssa cap_cmim w=25.8u l=25.8u
+xcs_dummy_right vssa vssa cap_cmim w=25.8u l=25.8u
+
 * slot 1
 * store tg straight onto cs, tau about 2 ns
 xsn1 in store1 held1 vssa sg13_hv_nmos w=1u l=0.45u

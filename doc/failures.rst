@@ -117,3 +117,9 @@ Buffer pair and the first read after wake
 
 Buffer enable kick on vbp
   A 13 to 38 fF capacitor from output_enable to vbp added a spike and left the dip, which builds over tens of ns as the current sources' drains settle, and a 100 kohm, 0.6 pF filter on the load gate held the load current back for hundreds of ns (buffer_settle 5 uV, schematic, tt). The kick was cut at its source with l=1u current sources of a quarter of the gate area. Shorter ones (l=0.5u, 0.8u) lowered the step to 3 to 6 mV but raised the buffer's shift per 100 mV of rail to about 50 uV at ss_cold.
+
+Neighbouring storage plates
+  In the first drawn storage bank the TopMetal1 top plates of neighbouring Cs coupled by 0.8 fF (extracted netlist of satin_storage from signoff extract, before any bench ran), so writing a slot would have moved the slot beside it by 0.08 % of the step. A TopMetal1 shield on vssa now runs between every pair of plates, tied down to the Metal5 bottom-plate plane, and the extraction shows no coupling between held nodes. The capacitor pitch grew from 30 to 30.4 um to fit it.
+
+Storage bus beside vhigh
+  The same layout ran the bus track between the in and vhigh tracks, which coupled the bus to in by 33 fF and to vhigh by 34 fF (extracted netlist of satin_storage). A read would then have stepped vhigh, the off level of every held-side PMOS gate, by about 3 % of the bus swing. The bus now runs between two vssa tracks, and in between vdda and vssa.
