@@ -117,3 +117,9 @@ Buffer pair and the first read after wake
 
 Buffer enable kick on vbp
   A 13 to 38 fF capacitor from output_enable to vbp added a spike and left the dip, which builds over tens of ns as the current sources' drains settle, and a 100 kohm, 0.6 pF filter on the load gate held the load current back for hundreds of ns (buffer_settle 5 uV, schematic, tt). The kick was cut at its source with l=1u current sources of a quarter of the gate area. Shorter ones (l=0.5u, 0.8u) lowered the step to 3 to 6 mV but raised the buffer's shift per 100 mV of rail to about 50 uV at ss_cold.
+
+Tail well tie in the drawn integrator
+  The 120u/2u tail drawn as one twelve-finger PCell left its middle 24 um from the nearest well tie, and the kit's DRC reported LU.a once (signoff run --only drc on the first draft of layout/satin_integrator.py). The tail is drawn as two 60u/2u halves with an ntap1 between them.
+
+One track for a drain net and a gate net
+  vcn is both a drain net and a gate net in the NMOS row of the drawn integrator. The first draft of the layout script drew a single metal2 track for both, which left the drain of the vcn diode open, and LVS reported vcn split in two (signoff extract, extracted layout). Drain and gate tracks are now drawn apart.
