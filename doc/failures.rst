@@ -123,3 +123,9 @@ Neighbouring storage plates
 
 Storage bus beside vhigh
   The same layout ran the bus track between the in and vhigh tracks, which coupled the bus to in by 33 fF and to vhigh by 34 fF (extracted netlist of satin_storage). A read would then have stepped vhigh, the off level of every held-side PMOS gate, by about 3 % of the bus swing. The bus now runs between two vssa tracks, and in between vdda and vssa.
+
+Tail well tie in the drawn integrator
+  The 120u/2u tail drawn as one twelve-finger PCell left its middle 24 um from the nearest well tie, and the kit's DRC reported LU.a once (signoff run --only drc on the first draft of layout/satin_integrator.py). The tail is drawn as two 60u/2u halves with an ntap1 between them.
+
+One track for a drain net and a gate net
+  vcn is both a drain net and a gate net in the NMOS row of the drawn integrator. The first draft of the layout script drew a single metal2 track for both, which left the drain of the vcn diode open, and LVS reported vcn split in two (signoff extract, extracted layout). Drain and gate tracks are now drawn apart.
