@@ -72,7 +72,7 @@ xbias vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u
 ibias vbp 0 10u
 xbuffer bus out out output_enable output_enable_b vbp vdda 0 satin_buffer
 ccolumn out 0 2p
-cw_bus bus 0 60f
+cw_bus bus 0 20f
 
 * held nodes start at a full-scale level, so that the first write is a full swing; the column starts at 0 V
 .ic v(xbank.held1)=0.75 v(xbank.held2)=0.75 v(xbank.held3)=0.75 v(xbank.held4)=0.75

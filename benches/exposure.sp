@@ -22,13 +22,13 @@ xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
 * pattern charge 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8 pC, flowing through each whole 1 us frame
-isignal 0 in pwl(0 0 26.2967u 0 26.3067u 0.2u 27.4167u 0.2u 27.4267u 0 27.5167u 0 27.5267u 1.4u 28.6367u 1.4u
-+ 28.6467u 0 28.7367u 0 28.7467u 0.6u 29.8567u 0.6u 29.8667u 0 29.9567u 0 29.9667u 1u 31.0767u 1u
-+ 31.0867u 0 32.3967u 0 32.4067u 1.2u 33.5167u 1.2u 33.5267u 0 33.6167u 0 33.6267u 0.4u 34.7367u 0.4u
-+ 34.7467u 0 34.8367u 0 34.8467u 0.8u 35.9567u 0.8u 35.9667u 0)
+isignal 0 in pwl(0 0 26.3227u 0 26.3327u 0.2u 27.4427u 0.2u 27.4527u 0 27.5427u 0 27.5527u 1.4u
++ 28.6627u 1.4u 28.6727u 0 28.7627u 0 28.7727u 0.6u 29.8827u 0.6u 29.8927u 0 29.9827u 0 29.9927u 1u
++ 31.1027u 1u 31.1127u 0 32.4227u 0 32.4327u 1.2u 33.5427u 1.2u 33.5527u 0 33.6427u 0 33.6527u 0.4u
++ 34.7627u 0.4u 34.7727u 0 34.8627u 0 34.8727u 0.8u 35.9827u 0.8u 35.9927u 0)
 
 * sequencer: dark exposure at 1 us, readout at 14 us, pattern exposure at 23.4 us, readout at 36.4 us
-* 1 us frames keep the run under 3 min; frame k's reset opens 3.0067 + 1.22 (k - 1) us after its start pulse, and each phase ends 0.3 us after its last frame or read
+* 1 us frames keep the run under 3 min; frame k's reset opens 3.0327 + 1.22 (k - 1) us after its start pulse, and each phase ends 0.3 us after its last frame or read
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
 vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0
 + 23.4u 0 23.402u {vddl} 23.44u {vddl} 23.442u 0)

@@ -59,8 +59,8 @@ xstorage out bus vref_bus
 cw_in inn 0 30f
 cw_vref vref 0 50f
 cw_vref_bus vref_bus 0 50f
-cw_out out 0 80f
-cw_bus bus 0 60f
+cw_out out 0 40f
+cw_bus bus 0 20f
 cw_vbp vbp 0 50f
 
 * replicas of the ota devices on copies of their terminal voltages

@@ -57,12 +57,27 @@ ccolumn column 0 2p
 
 * wire loads as estimated in satin_channel
 cw_in inn 0 30f
-cw_ref ref 0 30f
 cw_vref vref 0 50f
 cw_vref_bus vref_bus 0 50f
-cw_out out 0 80f
-cw_bus bus 0 60f
+cw_out out 0 40f
+cw_bus bus 0 20f
 cw_vbp vbp 0 50f
+
+* ota replicas on copies of the operating point, because an extracted integrator renumbers its devices
+vcopy_vdda copy_vdda 0 0
+vcopy_vbp copy_vbp 0 0
+vcopy_inn copy_inn 0 0
+vcopy_ref copy_ref 0 0
+vcopy_out copy_out 0 0
+vcopy_tail copy_tail 0 0
+vcopy_pd_out copy_pd_out 0 0
+vcopy_pd_mir copy_pd_mir 0 0
+vcopy_mir copy_mir 0 0
+vcopy_vcp copy_vcp 0 0
+vcopy_vcn copy_vcn 0 0
+vcopy_ns_mir copy_ns_mir 0 0
+vcopy_ns_out copy_ns_out 0 0
+xreplica copy_vdda copy_vbp copy_inn copy_ref copy_out copy_tail copy_pd_out copy_pd_mir copy_mir copy_vcp copy_vcn copy_ns_mir copy_ns_out 0 satin_ota_replicas
 
 * the floating slots stall newton without a shunt, and 10 tohm stays far below the bench paths
 .options rshunt=1e13
@@ -100,17 +115,29 @@ foreach state reset integrating reset_unloaded
     let supply = v(vdda_s)
     set supply_level = "$&supply"
   end
+
+  * replicas onto this state's operating point
+  foreach node vdda vbp inn ref out
+    let level = v({$node})
+    alter vcopy_{$node} dc = $&level
+  end
+  foreach node tail pd_out pd_mir mir vcp vcn ns_mir ns_out
+    let level = v(xintegrator.{$node})
+    alter vcopy_{$node} dc = $&level
+  end
+  destroy all
+  op
   let offset_list[k] = 1e3*(v(out)-v(vref))
   let settle_list[k] = 1e3*(v(xbias.drive)-v(vref))
   let margin = 1e3
   foreach device $pmos_devices
-    let headroom = 1e3*(@n.xintegrator.{$device}.nsg13_hv_pmos[vds]-@n.xintegrator.{$device}.nsg13_hv_pmos[vdss])
+    let headroom = 1e3*(@n.xreplica.{$device}.nsg13_hv_pmos[vds]-@n.xreplica.{$device}.nsg13_hv_pmos[vdss])
     if headroom < margin
       let margin = headroom
     end
   end
   foreach device $nmos_devices
-    let headroom = 1e3*(@n.xintegrator.{$device}.nsg13_hv_nmos[vds]-@n.xintegrator.{$device}.nsg13_hv_nmos[vdss])
+    let headroom = 1e3*(@n.xreplica.{$device}.nsg13_hv_nmos[vds]-@n.xreplica.{$device}.nsg13_hv_nmos[vdss])
     if headroom < margin
       let margin = headroom
     end

@@ -55,6 +55,23 @@ rheld8 xchannel.xstorage.held8 xchannel.vref 1e9 noisy=0
 * temperature as a node voltage for the kT/C terms
 btemperature temperature 0 v=temper
 
+* ota replicas on copies of the operating point, because an extracted integrator renumbers its devices
+vcopy_vdda copy_vdda 0 0
+vcopy_vbp copy_vbp 0 0
+vcopy_inn copy_inn 0 0
+vcopy_ref copy_ref 0 0
+vcopy_out copy_out 0 0
+vcopy_tail copy_tail 0 0
+vcopy_pd_out copy_pd_out 0 0
+vcopy_pd_mir copy_pd_mir 0 0
+vcopy_mir copy_mir 0 0
+vcopy_vcp copy_vcp 0 0
+vcopy_vcn copy_vcn 0 0
+vcopy_ns_mir copy_ns_mir 0 0
+vcopy_ns_out copy_ns_out 0 0
+xreplica copy_vdda copy_vbp copy_inn copy_ref copy_out copy_tail copy_pd_out copy_pd_mir copy_mir copy_vcp copy_vcn copy_ns_mir copy_ns_out 0 satin_ota_replicas
+xcapacitors 0 satin_capacitor_replicas
+
 * the floating slots stall newton without a shunt, and 10 tohm stays far below the bench paths
 .options rshunt=1e13
 
@@ -103,19 +120,37 @@ foreach state reset integrating reading
   * operating point check, on fresh plots so that a failed analysis leaves nothing stale behind
   destroy all
   op
+
+  * replicas onto this state's operating point
+  let level = v(vdda)
+  alter vcopy_vdda dc = $&level
+  let level = v(xchannel.vbp)
+  alter vcopy_vbp dc = $&level
+  let level = v(in)
+  alter vcopy_inn dc = $&level
+  let level = v(xchannel.ref)
+  alter vcopy_ref dc = $&level
+  let level = v(xchannel.integrator_out)
+  alter vcopy_out dc = $&level
+  foreach node tail pd_out pd_mir mir vcp vcn ns_mir ns_out
+    let level = v(xchannel.xintegrator.{$node})
+    alter vcopy_{$node} dc = $&level
+  end
+  destroy all
+  op
   if k = 0
     let logic = v(vddl_s)
     set logic_level = "$&logic"
     let value = v(temperature)+273.15
     set kelvin = "$&value"
     let value = -1
-    let value = @c.xchannel.xintegrator.xc_f.c1[capacitance]
+    let value = @c.xcapacitors.xc_f.c1[capacitance]
     set cf = "$&value"
     let value = -1
-    let value = @c.xchannel.xintegrator.xc_d.c1[capacitance]
+    let value = @c.xcapacitors.xc_d.c1[capacitance]
     set cd = "$&value"
     let value = -1
-    let value = @c.xchannel.xstorage.xcs1.c1[capacitance]
+    let value = @c.xcapacitors.xc_s.c1[capacitance]
     set cs = "$&value"
     let value = 1e3*(@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vds]-@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vdss])
     set vref_cascode_margin = "$&value"
@@ -124,13 +159,13 @@ foreach state reset integrating reading
   let settle = 1e3*(v(xchannel.xbias.drive)-v(xchannel.vref))
   let margin = 1e3
   foreach device $integrator_pmos
-    let headroom = 1e3*(@n.xchannel.xintegrator.{$device}.nsg13_hv_pmos[vds]-@n.xchannel.xintegrator.{$device}.nsg13_hv_pmos[vdss])
+    let headroom = 1e3*(@n.xreplica.{$device}.nsg13_hv_pmos[vds]-@n.xreplica.{$device}.nsg13_hv_pmos[vdss])
     if headroom < margin
       let margin = headroom
     end
   end
   foreach device $integrator_nmos
-    let headroom = 1e3*(@n.xchannel.xintegrator.{$device}.nsg13_hv_nmos[vds]-@n.xchannel.xintegrator.{$device}.nsg13_hv_nmos[vdss])
+    let headroom = 1e3*(@n.xreplica.{$device}.nsg13_hv_nmos[vds]-@n.xreplica.{$device}.nsg13_hv_nmos[vdss])
     if headroom < margin
       let margin = headroom
     end

@@ -16,13 +16,15 @@ xout iref diode irail irail sg13_hv_pmos w=10u l=2u
 .ends
 
 * sequencer in the loop, its outputs bridged with explicit edges into sg13g2_buf_1 on vddl
-* the Verilog answers up to one 10 ns unit after a clock edge, on an analog step of up to 10 ns,
-* so outputs are sent with a 25 ns delay; with a delay shorter than both together, d_cosim cuts the
-* analog step back into the past and ngspice stops with 'timestep too small'
-.model satin_sequencer_cosim d_cosim simulation="ivlng" delay=25n
+* d_cosim schedules each output at its Verilog time plus delay, and reports it at the end of an analog step
+* up to 25 ns later; a delay on the 5 ns lattice of clock edges and Verilog units can leave a remaining
+* delay of 1e-20 s, where ngspice stops with 'timestep too small', so the delay sits between the lattice points
+.model satin_sequencer_cosim d_cosim simulation="ivlng" delay=42.5n
 + sim_args=["$ROOT/build/benches/satin_bench_sequencer.vvp"]
 .model satin_to_digital adc_bridge in_low=0.3 in_high=0.6 rise_delay=10p fall_delay=10p
 .model satin_clock d_source input_file="$ROOT/build/benches/satin_clock.txt"
+.model satin_clock_invert d_inverter rise_delay=1p fall_delay=1p
+.model satin_resample d_dff clk_delay=1n
 .model satin_to_vddl dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
 
 .subckt satin_sequenced_controls reset_n start_exposure start_readout hold_awake
@@ -38,8 +40,33 @@ aseq [d_clock d_reset_n d_start_exposure d_start_readout d_hold_awake d_fc7 d_fc
 + [d_sleep_b d_kick d_reset_b d_store8 d_store7 d_store6 d_store5 d_store4 d_store3 d_store2 d_store1
 + d_read8 d_read7 d_read6 d_read5 d_read4 d_read3 d_read2 d_read1 d_bus_reset_b d_output_enable d_sample d_busy]
 + satin_sequencer_cosim
-aout [d_sleep_b d_kick d_reset_b d_store1 d_store2 d_store3 d_store4 d_store5 d_store6 d_store7 d_store8
-+ d_read1 d_read2 d_read3 d_read4 d_read5 d_read6 d_read7 d_read8 d_bus_reset_b d_output_enable d_sample]
+* every output is taken again on the falling clock edge after it, so that the bridges switch at clock
+* times and not at the cosimulation's own output times
+aclock_b d_clock d_clock_b satin_clock_invert
+aq_sleep_b d_sleep_b d_clock_b NULL NULL q_sleep_b NULL satin_resample
+aq_kick d_kick d_clock_b NULL NULL q_kick NULL satin_resample
+aq_reset_b d_reset_b d_clock_b NULL NULL q_reset_b NULL satin_resample
+aq_store1 d_store1 d_clock_b NULL NULL q_store1 NULL satin_resample
+aq_store2 d_store2 d_clock_b NULL NULL q_store2 NULL satin_resample
+aq_store3 d_store3 d_clock_b NULL NULL q_store3 NULL satin_resample
+aq_store4 d_store4 d_clock_b NULL NULL q_store4 NULL satin_resample
+aq_store5 d_store5 d_clock_b NULL NULL q_store5 NULL satin_resample
+aq_store6 d_store6 d_clock_b NULL NULL q_store6 NULL satin_resample
+aq_store7 d_store7 d_clock_b NULL NULL q_store7 NULL satin_resample
+aq_store8 d_store8 d_clock_b NULL NULL q_store8 NULL satin_resample
+aq_read1 d_read1 d_clock_b NULL NULL q_read1 NULL satin_resample
+aq_read2 d_read2 d_clock_b NULL NULL q_read2 NULL satin_resample
+aq_read3 d_read3 d_clock_b NULL NULL q_read3 NULL satin_resample
+aq_read4 d_read4 d_clock_b NULL NULL q_read4 NULL satin_resample
+aq_read5 d_read5 d_clock_b NULL NULL q_read5 NULL satin_resample
+aq_read6 d_read6 d_clock_b NULL NULL q_read6 NULL satin_resample
+aq_read7 d_read7 d_clock_b NULL NULL q_read7 NULL satin_resample
+aq_read8 d_read8 d_clock_b NULL NULL q_read8 NULL satin_resample
+aq_bus_reset_b d_bus_reset_b d_clock_b NULL NULL q_bus_reset_b NULL satin_resample
+aq_output_enable d_output_enable d_clock_b NULL NULL q_output_enable NULL satin_resample
+aq_sample d_sample d_clock_b NULL NULL q_sample NULL satin_resample
+aout [q_sleep_b q_kick q_reset_b q_store1 q_store2 q_store3 q_store4 q_store5 q_store6 q_store7 q_store8
++ q_read1 q_read2 q_read3 q_read4 q_read5 q_read6 q_read7 q_read8 q_bus_reset_b q_output_enable q_sample]
 + [a_sleep_b a_kick a_reset_b a_store1 a_store2 a_store3 a_store4 a_store5 a_store6 a_store7 a_store8
 + a_read1 a_read2 a_read3 a_read4 a_read5 a_read6 a_read7 a_read8 a_bus_reset_b a_output_enable sample]
 + satin_to_vddl
@@ -64,4 +91,29 @@ xb_read7 read7 a_read7 vddl 0 sg13g2_buf_1
 xb_read8 read8 a_read8 vddl 0 sg13g2_buf_1
 xb_bus_reset bus_reset a_bus_reset_b vddl 0 sg13g2_inv_1
 xb_output_enable output_enable a_output_enable vddl 0 sg13g2_buf_1
+.ends
+
+* replicas of the ota devices of satin_integrator, sized as in cells/satin_integrator.spice
+* an extracted netlist renumbers its devices, so the small-signal benches read saturation from these replicas,
+* whose terminals are copies of the ota's node voltages taken from a first operating point
+.subckt satin_ota_replicas vdda vbp inn ref out tail pd_out pd_mir mir vcp vcn ns_mir ns_out vssa
+xp_tail tail vbp vdda vdda sg13_hv_pmos w=120u l=2u ng=12
+xp_in pd_out inn tail tail sg13_hv_pmos w=400u l=0.45u ng=20
+xp_ref pd_mir ref tail tail sg13_hv_pmos w=400u l=0.45u ng=20
+xp_cas_out out vcp pd_out tail sg13_hv_pmos w=80u l=0.5u ng=8
+xp_cas_mir mir vcp pd_mir tail sg13_hv_pmos w=80u l=0.5u ng=8
+xp_bias_cp vcp vbp vdda vdda sg13_hv_pmos w=3u l=2u ng=1
+xp_bias_cn vcn vbp vdda vdda sg13_hv_pmos w=2u l=2u ng=1
+xn_cas_mir mir vcn ns_mir vssa sg13_hv_nmos w=80u l=0.5u ng=8
+xn_cas_out out vcn ns_out vssa sg13_hv_nmos w=80u l=0.5u ng=8
+xn_mir ns_mir mir vssa vssa sg13_hv_nmos w=20u l=1u ng=2
+xn_out ns_out mir vssa vssa sg13_hv_nmos w=20u l=1u ng=2
+xn_bias_cn vcn vcn vssa vssa sg13_hv_nmos w=1u l=4u ng=1
+.ends
+
+* replicas of the capacitors that the noise formula terms need, sized as cf, cd and cs
+.subckt satin_capacitor_replicas vssa
+xc_f vssa vssa cap_cmim w=34.59u l=34.59u
+xc_d vssa vssa cap_cmim w=37.36u l=37.36u
+xc_s vssa vssa cap_cmim w=25.8u l=25.8u
 .ends

@@ -43,7 +43,7 @@ xstorage integrator_out bus vref_bus
 * column buffer, fb tied to its own output
 xbuffer bus out out output_enable_h output_enable_hb vbp vdda vssa satin_buffer
 
-* estimated wire loads
+* estimated wire loads between blocks; the drawn integrator and storage bank bring their own
 * 1.2 V control wires from the sequencer, without which a bare gate node at a buffer output stalls the time step
 cw_sleep sleep vssa 20f
 cw_kick kick vssa 20f
@@ -67,11 +67,10 @@ cw_read8 read8 vssa 20f
 cw_bus_reset bus_reset vssa 20f
 cw_output_enable output_enable vssa 20f
 cw_in in vssa 30f
-cw_ref ref vssa 30f
 cw_vref vref vssa 50f
 cw_vref_bus vref_bus vssa 50f
-cw_integrator_out integrator_out vssa 80f
-cw_bus bus vssa 60f
+cw_integrator_out integrator_out vssa 40f
+cw_bus bus vssa 20f
 cw_vbp vbp vssa 50f
 cw_sleep_h sleep_h vssa 10f
 cw_sleep_hb sleep_hb vssa 10f
