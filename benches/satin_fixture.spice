@@ -16,9 +16,8 @@ xout iref diode irail irail sg13_hv_pmos w=10u l=2u
 .ends
 
 * sequencer in the loop, its outputs bridged with explicit edges into sg13g2_buf_1 on vddl
-* d_cosim schedules each output at its Verilog time plus delay, and reports it at the end of an analog step
-* up to 25 ns later; a delay on the 5 ns lattice of clock edges and Verilog units can leave a remaining
-* delay of 1e-20 s, where ngspice stops with 'timestep too small', so the delay sits between the lattice points
+* d_cosim schedules each output at its Verilog time plus delay and reports it at the end of an analog step;
+* the delay stays off the 5 ns lattice of clock edges and Verilog units, and exceeds the Verilog unit plus tmax
 .model satin_sequencer_cosim d_cosim simulation="ivlng" delay=42.5n
 + sim_args=["$ROOT/build/benches/satin_bench_sequencer.vvp"]
 .model satin_to_digital adc_bridge in_low=0.3 in_high=0.6 rise_delay=10p fall_delay=10p
@@ -70,27 +69,50 @@ aout [q_sleep_b q_kick q_reset_b q_store1 q_store2 q_store3 q_store4 q_store5 q_
 + [a_sleep_b a_kick a_reset_b a_store1 a_store2 a_store3 a_store4 a_store5 a_store6 a_store7 a_store8
 + a_read1 a_read2 a_read3 a_read4 a_read5 a_read6 a_read7 a_read8 a_bus_reset_b a_output_enable sample]
 + satin_to_vddl
-xb_sleep sleep a_sleep_b vddl 0 sg13g2_inv_1
-xb_kick kick a_kick vddl 0 sg13g2_buf_1
-xb_reset reset a_reset_b vddl 0 sg13g2_inv_1
-xb_store1 store1 a_store1 vddl 0 sg13g2_buf_1
-xb_store2 store2 a_store2 vddl 0 sg13g2_buf_1
-xb_store3 store3 a_store3 vddl 0 sg13g2_buf_1
-xb_store4 store4 a_store4 vddl 0 sg13g2_buf_1
-xb_store5 store5 a_store5 vddl 0 sg13g2_buf_1
-xb_store6 store6 a_store6 vddl 0 sg13g2_buf_1
-xb_store7 store7 a_store7 vddl 0 sg13g2_buf_1
-xb_store8 store8 a_store8 vddl 0 sg13g2_buf_1
-xb_read1 read1 a_read1 vddl 0 sg13g2_buf_1
-xb_read2 read2 a_read2 vddl 0 sg13g2_buf_1
-xb_read3 read3 a_read3 vddl 0 sg13g2_buf_1
-xb_read4 read4 a_read4 vddl 0 sg13g2_buf_1
-xb_read5 read5 a_read5 vddl 0 sg13g2_buf_1
-xb_read6 read6 a_read6 vddl 0 sg13g2_buf_1
-xb_read7 read7 a_read7 vddl 0 sg13g2_buf_1
-xb_read8 read8 a_read8 vddl 0 sg13g2_buf_1
-xb_bus_reset bus_reset a_bus_reset_b vddl 0 sg13g2_inv_1
-xb_output_enable output_enable a_output_enable vddl 0 sg13g2_buf_1
+* 200 ohm of driver and wire from the sequencer to each buffer; an ideal bridge source on a bare
+* gate input stopped newton at some edges ('timestep too small', trouble with node vdda)
+rsleep_b a_sleep_b w_sleep_b 200
+xb_sleep sleep w_sleep_b vddl 0 sg13g2_inv_1
+rkick a_kick w_kick 200
+xb_kick kick w_kick vddl 0 sg13g2_buf_1
+rreset_b a_reset_b w_reset_b 200
+xb_reset reset w_reset_b vddl 0 sg13g2_inv_1
+rstore1 a_store1 w_store1 200
+xb_store1 store1 w_store1 vddl 0 sg13g2_buf_1
+rstore2 a_store2 w_store2 200
+xb_store2 store2 w_store2 vddl 0 sg13g2_buf_1
+rstore3 a_store3 w_store3 200
+xb_store3 store3 w_store3 vddl 0 sg13g2_buf_1
+rstore4 a_store4 w_store4 200
+xb_store4 store4 w_store4 vddl 0 sg13g2_buf_1
+rstore5 a_store5 w_store5 200
+xb_store5 store5 w_store5 vddl 0 sg13g2_buf_1
+rstore6 a_store6 w_store6 200
+xb_store6 store6 w_store6 vddl 0 sg13g2_buf_1
+rstore7 a_store7 w_store7 200
+xb_store7 store7 w_store7 vddl 0 sg13g2_buf_1
+rstore8 a_store8 w_store8 200
+xb_store8 store8 w_store8 vddl 0 sg13g2_buf_1
+rread1 a_read1 w_read1 200
+xb_read1 read1 w_read1 vddl 0 sg13g2_buf_1
+rread2 a_read2 w_read2 200
+xb_read2 read2 w_read2 vddl 0 sg13g2_buf_1
+rread3 a_read3 w_read3 200
+xb_read3 read3 w_read3 vddl 0 sg13g2_buf_1
+rread4 a_read4 w_read4 200
+xb_read4 read4 w_read4 vddl 0 sg13g2_buf_1
+rread5 a_read5 w_read5 200
+xb_read5 read5 w_read5 vddl 0 sg13g2_buf_1
+rread6 a_read6 w_read6 200
+xb_read6 read6 w_read6 vddl 0 sg13g2_buf_1
+rread7 a_read7 w_read7 200
+xb_read7 read7 w_read7 vddl 0 sg13g2_buf_1
+rread8 a_read8 w_read8 200
+xb_read8 read8 w_read8 vddl 0 sg13g2_buf_1
+rbus_reset_b a_bus_reset_b w_bus_reset_b 200
+xb_bus_reset bus_reset w_bus_reset_b vddl 0 sg13g2_inv_1
+routput_enable a_output_enable w_output_enable 200
+xb_output_enable output_enable w_output_enable vddl 0 sg13g2_buf_1
 .ends
 
 * replicas of the ota devices of satin_integrator, sized as in cells/satin_integrator.spice
