@@ -49,8 +49,7 @@ $(BUILD)/layout/%.gds: layout/%.py
 
 # the layout plots in doc/ are committed, so they are written only on request
 layout_plots: layout
-	for cell in $(LAYOUTS); do TMPDIR=$(abspath $(BUILD))/layout/tmp.$$cell \
-		$(PYTHON_EXE) layout/$$cell.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png 600 || exit 1; done
 
 sim: build
 	signoff sim signoff/satin.toml $(BENCH) --corner tt

@@ -47,7 +47,7 @@ xcontrols reset_n start_exposure start_readout 0
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-.options method=gear rshunt=1e12 xtrtol=7
+.options method=gear rshunt=1e12 xtrtol=7 reltol=1e-4
 
 .control
 set num_threads=1

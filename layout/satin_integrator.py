@@ -238,27 +238,3 @@ label('vbp', layer(10, 25), *row_t['centres']['vbp'])
 label('vdda', layer(10, 25), *row_t['centres']['vdda'])
 
 layout.write(sys.argv[1])
-
-# the plot in doc/ is generated here from the GDS just written
-if len(sys.argv) > 2:
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.set_config('background-color', '#ffffff')
-    view.set_config('grid-visible', 'false')
-    view.set_config('text-visible', 'false')
-    view.load_layout(sys.argv[1], False)
-    view.clear_layers()
-    for source, colour, pattern in [('31/0', 0xd8d8d8, 0), ('1/0', 0x3aa655, 0), ('5/0', 0xd63a2f, 0),
-                                    ('128/0', 0x8a5a2b, 0), ('8/0', 0x2f5fd6, 5), ('10/0', 0xc09020, 9),
-                                    ('30/0', 0x8a2fd6, 13), ('67/0', 0x20a0a0, 9), ('126/0', 0x606060, 5)]:
-        node = lay.LayerPropertiesNode()
-        node.source = source + '@1'
-        node.fill_color = colour
-        node.frame_color = colour
-        node.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), node)
-    view.max_hier()
-    view.zoom_fit()
-    bounds = top.dbbox()
-    view.save_image(sys.argv[2], 400, round(400 * bounds.height() / bounds.width()))

@@ -254,25 +254,3 @@ for net in GLOBAL:
         label(net, TRACK_X[0] + 0.5, BELOW[net])
 
 layout.write(sys.argv[1])
-
-# plot for doc/satin_storage_layout.png, written by make layout_plots
-if len(sys.argv) > 2:
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config('background-color', '#ffffff')
-    view.set_config('grid-visible', 'false')
-    view.set_config('text-visible', 'false')
-    view.load_layout(sys.argv[1], False)
-    view.max_hier()
-    view.clear_layers()
-    # later layers are drawn over earlier ones
-    for source, colour in (('67/0', 0xb8b8b8), ('126/0', 0xf0c060), ('31/0', 0xd0e8c8), ('30/0', 0x20b0b0),
-                           ('10/0', 0xb040c0), ('8/0', 0x2040d0), ('5/0', 0xd02020), ('1/0', 0x30a030)):
-        props = lay.LayerPropertiesNode()
-        props.source = source
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = 0
-        view.insert_layer(view.end_layers(), props)
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 900, 180)
