@@ -3,9 +3,9 @@
 satin-frame is an eight-frame integrating X-ray pixel channel on IHP SG13G2. A differential-input integrator, whose reference input carries a matched reset switch and a dummy capacitor, stores eight frames on their own capacitors and reads them through a follower onto a 2 pF column.
 
 ```
- detector        satin_integrator                   satin_storage               satin_buffer
- 0.3 pF + leak   Cf 1.8 pF, TG reset                8 x (store TG + dummies,     two-stage Miller
- in ──────────── (-) telescopic OTA ── out ───────── rppd, Cs 1 pF, read TG)  ── bus ── follower ── out ── 2 pF column
+ detector        satin_integrator                   satin_storage                satin_buffer
+ 0.3 pF + leak   Cf 1.8 pF, TG reset                8 x (store TG + dummies,      two-stage Miller
+ in ──────────── (-) telescopic OTA, 120 uA ─ out ── Cs 1 pF, read TG), vhigh  ── bus ── follower ── out ── 2 pF column
  vref ── TG ─── (+) ref, dummy Cd to vssa           + bus reset TG to vref_bus
         satin_bias: iref 10 uA in, sleep, kick ── vref (vssa-referenced), vref_bus, keeper, vbp
         21 x satin_level_shifter: 1.2 V controls from satin_sequencer (sg13g2_stdcell) to 3.3 V switches
