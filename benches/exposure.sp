@@ -28,7 +28,7 @@ isignal 0 in pwl(0 0 26.3227u 0 26.3327u 0.2u 27.4427u 0.2u 27.4527u 0 27.5427u 
 + 34.7627u 0.4u 34.7727u 0 34.8627u 0 34.8727u 0.8u 35.9827u 0.8u 35.9927u 0)
 
 * sequencer: dark exposure at 1 us, readout at 14 us, pattern exposure at 23.4 us, readout at 36.4 us
-* 1 us frames keep the run under 3 min; frame k's reset opens 3.0327 + 1.22 (k - 1) us after its start pulse, and each phase ends 0.3 us after its last frame or read
+* 1 us frames keep the run short; frame k's reset opens 3.0327 + 1.22 (k - 1) us after its start pulse, and each phase ends 0.3 us after its last frame or read
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
 vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0
 + 23.4u 0 23.402u {vddl} 23.44u {vddl} 23.442u 0)
@@ -47,12 +47,14 @@ xcontrols reset_n start_exposure start_readout 0
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
+* reltol 1e-4 and tmax 5 ns, because with the cosimulation's bridges newton stopped at single edges
+* at looser settings, a different edge at each corner
 .options method=gear rshunt=1e12 xtrtol=7 reltol=1e-4
 
 .control
 set num_threads=1
 save out sample in xchannel.integrator_out xchannel.bus xchannel.vref xchannel.vref_bus
-tran 1n 45.5u 0 10n
+tran 1n 45.5u 0 5n
 
 * column at the end of each read, dark reads first
 let reads = vector(16)

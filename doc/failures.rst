@@ -130,5 +130,5 @@ Tail well tie in the drawn integrator
 One track for a drain net and a gate net
   vcn is both a drain net and a gate net in the NMOS row of the drawn integrator. The first draft of the layout script drew a single metal2 track for both, which left the drain of the vcn diode open, and LVS reported vcn split in two (signoff extract, extracted layout). Drain and gate tracks are now drawn apart.
 
-Cosimulated controls on bare buffer inputs
-  With the repaired blocks, exposure stopped with 'timestep too small' (trouble with node vdda) at 32.35 us at tt and 8.73 us at sf_cold (schematic), where the first cut had run through. Newton failed at one control edge from a 10 ns step down to the 1e-19 s floor, so the cause was no short breakpoint. Moving the cosimulation delay from 25 to 42.5 ns, resampling every sequencer output on the falling clock edge, 5 ns bridge edges, reltol 1e-4 and itl4 40 each moved the stop or left it where it was (22.55, 41.99, 18.86 and 13.92 us, run by hand at sf_cold). Each dac_bridge output drove the input of an sg13g2_buf_1 as an ideal source. 200 ohm of driver and wire between bridge and buffer let the same run finish, and exposure now gives 8 frames at tt and sf_cold (schematic of the other blocks, extracted integrator and storage bank). The resampling stays, so that every control leaves on a clock edge whatever the cosimulation's own output times are.
+Cosimulated controls
+  With the repaired blocks, exposure stopped with 'timestep too small' at 32.35 us at tt and 8.73 us at sf_cold (schematic), where the first cut had run through. Newton failed at one point from a 10 ns step down to the 1e-19 s floor, at a control edge or during the kick, mostly with trouble at vdda and once at a level-shifter latch node. Each change moved the stop rather than removing it (exposure and hand-run copies of its deck, extracted integrator and storage bank): a cosimulation delay of 42.5 ns instead of 25 ns, every sequencer output resampled on the falling clock edge, 5 ns bridge edges, itl4 of 40, reltol 1e-5, 5 fF on the level-shifter nodes, and 200 ohm between each bridge and its buffer (which ran through tt and sf_cold but stopped at 1.24 us at ss_cold and at 36.3 us at ff_hot). The same controls recorded from the RTL and played as PWL, in ramp_1us at ff_hot with tmax 10 ns, ran through, so the stops need the bridges of the cosimulation. With reltol 1e-4 and tmax 5 ns on top of the 200 ohm and the resampling, exposure gives 8 frames at every corner; it then takes about 7 min at tt on a shared machine.
