@@ -37,7 +37,8 @@ isignal 0 in pwl(0 0 34.3066u 0 34.3166u 0.5u 36.5066u 0.5u 36.5166u 0 36.5266u 
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-.options method=gear rshunt=1e12 xtrtol=7
+* reltol 1e-4, because at 1e-3 newton stopped at one edge in one mismatch sample, a different one each time the design moved
+.options method=gear rshunt=1e12 xtrtol=7 reltol=1e-4
 
 .control
 set num_threads=1

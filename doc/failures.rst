@@ -132,3 +132,5 @@ One track for a drain net and a gate net
 
 Cosimulated controls
   With the repaired blocks, exposure stopped with 'timestep too small' at 32.35 us at tt and 8.73 us at sf_cold (schematic), where the first cut had run through. Newton failed at one point from a 10 ns step down to the 1e-19 s floor, at a control edge or during the kick, mostly with trouble at vdda and once at a level-shifter latch node. Each change moved the stop rather than removing it (exposure and hand-run copies of its deck, extracted integrator and storage bank): a cosimulation delay of 42.5 ns instead of 25 ns, every sequencer output resampled on the falling clock edge, 5 ns bridge edges, itl4 of 40, reltol 1e-5, 5 fF on the level-shifter nodes, and 200 ohm between each bridge and its buffer (which ran through tt and sf_cold but stopped at 1.24 us at ss_cold and at 36.3 us at ff_hot). The same controls recorded from the RTL and played as PWL, in ramp_1us at ff_hot with tmax 10 ns, ran through, so the stops need the bridges of the cosimulation. With reltol 1e-4 and tmax 5 ns on top of the 200 ohm and the resampling, exposure gives 8 frames at every corner; it then takes about 7 min at tt on a shared machine.
+Mismatch sample of flat
+  After the level-shifter wire loads, flat stopped with 'timestep too small' (trouble with node vdda) in mismatch sample 5 (schematic), and with the integrator and storage bank extracted in sample 4 at 25.1 us, while the other seven samples gave frame 1's gain within 0.009 % of the mean. As in exposure, Newton failed at one point down to the step floor, and the stop moved with every change of the design. With reltol 1e-4 sample 4 runs through and gives -0.012 % (flat run by hand on sample 4's deck, tt, extracted integrator and storage).
