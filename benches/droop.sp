@@ -73,7 +73,9 @@ isignal 0 in pwl(0 0 5.22u 0 5.221u 0.2u 6.24u 0.2u 6.241u 0 6.44u 0 6.441u 0.4u
 
 * rshunt 1e15, because ngspice also puts it on the internal nodes of every device on a held node,
 * and at 1e13 those shunts drew about 3 pA from a held node at 1.5 V
-.options method=gear rshunt=1e15 abstol=1e-11 reltol=1e-5
+* gmin equals 1/rshunt, because gmin stepping stops at gmin and then solves once at 1/rshunt, and that jump
+* from 1e-12 to 1e-15 failed asleep at sf_cold; no device here draws current through gmin
+.options method=gear rshunt=1e15 gmin=1e-15 abstol=1e-11 reltol=1e-5
 
 .control
 set num_threads=1
