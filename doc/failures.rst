@@ -129,3 +129,6 @@ Tail well tie in the drawn integrator
 
 One track for a drain net and a gate net
   vcn is both a drain net and a gate net in the NMOS row of the drawn integrator. The first draft of the layout script drew a single metal2 track for both, which left the drain of the vcn diode open, and LVS reported vcn split in two (signoff extract, extracted layout). Drain and gate tracks are now drawn apart.
+
+Gmin stepping ends above the shunt
+  The asleep operating point of droop failed at sf_cold, and that of wake with the planted reference-switch fault failed at ff_hot, where the open reference switch leaves ref floating on Cd (signoff sim at one corner, extracted integrator and storage bank, the other blocks schematic). Every node ended at NaN after the transient operating point. ngspice's dynamic gmin stepping lowers its diagonal conductance only to the larger of gmin (1e-12 by default) and 1/rshunt, and then solves once with 1/rshunt alone. The log shows no failed gmin step, so it was that last solve, a drop of 1,000 times on every node at rshunt 1e15 (10 times at 1e13), that did not converge, and true gmin stepping, source stepping and the transient operating point then failed as well. The same jump explains why larger shunts failed more often (see Shunt resistance in the PWL benches). droop and wake now set gmin equal to 1/rshunt, so the stepping ends at the shunt itself. No device in these decks draws current through gmin, because the kit's PSP model carries a fixed 1e-15 of its own and the rppd model has no junction, so only the path to the solution changes. In the same runs, the clean wake at ff_hot had needed source stepping, and its asleep operating point now comes from gmin stepping and lies within 0.8 uV of the old one on every node. Its figure moved from 0.022 to 0.002 fC, within what reltol 1e-5 allows on a 1.36 V column. droop read 33 uV at tt before and after, and 71 uV at sf_cold. Without a shunt and with the default gmin, droop at sf_cold failed too, with the joins between the ten pieces of the drawn vcp rppd reported singular.
