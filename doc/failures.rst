@@ -137,3 +137,18 @@ Mismatch sample of flat
 
 Gmin stepping ends above the shunt
   The asleep operating point of droop failed at sf_cold, and that of wake with the planted reference-switch fault failed at ff_hot, where the open reference switch leaves ref floating on Cd (signoff sim at one corner, extracted integrator and storage bank, the other blocks schematic). Every node ended at NaN after the transient operating point. ngspice's dynamic gmin stepping lowers its diagonal conductance only to the larger of gmin (1e-12 by default) and 1/rshunt, and then solves once with 1/rshunt alone. The log shows no failed gmin step, so it was that last solve, a drop of 1,000 times on every node at rshunt 1e15 (10 times at 1e13), that did not converge, and true gmin stepping, source stepping and the transient operating point then failed as well. The same jump explains why larger shunts failed more often (see Shunt resistance in the PWL benches). droop and wake now set gmin equal to 1/rshunt, so the stepping ends at the shunt itself. No device in these decks draws current through gmin, because the kit's PSP model carries a fixed 1e-15 of its own and the rppd model has no junction, so only the path to the solution changes. In the same runs, the clean wake at ff_hot had needed source stepping, and its asleep operating point now comes from gmin stepping and lies within 0.8 uV of the old one on every node. Its figure moved from 0.022 to 0.002 fC, within what reltol 1e-5 allows on a 1.36 V column. droop read 33 uV at tt before and after, and 71 uV at sf_cold. Without a shunt and with the default gmin, droop at sf_cold failed too, with the joins between the ten pieces of the drawn vcp rppd reported singular.
+
+Buffer mirror degeneration
+  rppd source resistors of 26 to 50 kohm under the buffer mirror cut its share of the reading noise by about half, but the mirror node rose by the resistor drop, so the fb-side pair device had 7 mV of headroom at 0.64 V and the systematic offset grew to -7.5 mV (buffer_loop, schematic, tt). With a 21 uA tail and a 21u/0.5u pair beside it, the column was still 3.3 mV short 300 ns after enable at fs_hot (buffer_settle deck run by hand, schematic), and the first read after wake came out 0.71 fC off (wake, fs_hot, schematic). The degenerated mirror recovers slowly from carrying the whole tail current during the slew. A 5u/6u mirror without resistors, at about a third of the pair's gm, gives the column 32 uV against the degenerated mirror's 25 uV (reading state by hand, tt, 70 C, extracted integrator and storage) and is 0.3 mV short at 300 ns.
+
+Buffer nulling resistor shortened
+  Shortening the buffer's nulling resistor from l=5u to 2u or 1u halved its own noise, but the loop then peaked, and the pair and read switch terms rose by more: the column noise went from 100.3 to 101.8 and from 103.3 to 107.3 uV (.noise of the reading state run by hand on the noise deck, tt, 70 C, extracted integrator and storage). The resistor stays at 1u/5u.
+
+Buffer Miller capacitor without slew current
+  A 4.8 pF Miller capacitor on an 18.5 uA tail lowered the column noise from 100.3 to 94.9 uV (reading state by hand, tt, 70 C, extracted integrator and storage) but slewed at under 4 V/us, and the 0.8 V step was 514 uV short at 400 ns (buffer_settle, schematic, tt). Each pF of Miller capacitance needs about 6 uA in the tail and 6 uA more in the load, so capacitance on out (1 pF) is the cheaper way to lower the reading term.
+
+Buffer reading term floor
+  A buffer with an 18.5 uA tail, a 15u/0.5u pair, a 5u/6u mirror, a 3 pF Miller capacitor behind the 1u/5u nulling resistor, a 36u/0.5u output device, a 42 uA load and 1 pF from out to vssa brought the reading term from 1512 to 1253 e- at tt, 1262 at ss_cold, 1154 at ff_hot, 1239 at sf_cold and 1362 at fs_hot (noise, extracted integrator and storage), with 72.6 deg or more of phase margin (buffer_loop), at most 2.4 uV of settling error (buffer_settle) and 0.020 and 0.044 fC of pedestal error at ff_hot and fs_hot (wake), all schematic. Its output device, nulling resistor and load still gave about 60 uV at the column, and the read switch, whose noise the buffer's bandwidth passes, about 37 uV (reading state by hand, tt, 70 C). Reaching 900 e- within the power limit needs a bandwidth-limiting capacitance on out of 3 pF or more, which at 6 V/us costs more load current than the 0.66 mW leaves, or a lower-noise load bias than vbp gives. The design was not kept (see Capacitor on the floating buffer output).
+
+Capacitor on the floating buffer output
+  With the 1 pF capacitor from out to vssa of the design above, the asleep operating point of power at tt and of wake at tt, ss_cold and sf_cold failed (gmin and source stepping, then the transient operating point, schematic), so active_power and pedestal_settle gave no value. Asleep, out floats between off devices, and the first cut's power bench already converged only through the transient operating point. Without that capacitor the transient operating point of power at tt converged (run by hand, schematic). The buffer stays as the first cut's until a design without a capacitor on out has been run on every row.
