@@ -152,3 +152,6 @@ Buffer reading term floor
 
 Capacitor on the floating buffer output
   With the 1 pF capacitor from out to vssa of the design above, the asleep operating point of power at tt and of wake at tt, ss_cold and sf_cold failed (gmin and source stepping, then the transient operating point, schematic), so active_power and pedestal_settle gave no value. Asleep, out floats between off devices, and the first cut's power bench already converged only through the transient operating point. Without that capacitor the transient operating point of power at tt converged (run by hand, schematic). The buffer stays as the first cut's until a design without a capacitor on out has been run on every row.
+
+Held nodes moved by the sleep level of vref
+  With the storage bank drawn, droop read 256 uV at ff with resistors wcs and capacitors bcs and 241 uV at fs_hot, and every held node moved down by nearly the same amount whatever its level (droop at the crossing ff_res_wcs_cap_bcs and at fs_hot, extracted integrator and storage bank, the other blocks schematic). The drift was not leakage. One extracted slot with its held node forced from 0.7 to 1.7 V at ff and 70 C leaks only 0.05 to 0.14 pA into the node, device by device. Asleep the keeper takes vref to its own level within the first 50 us of the hold, 0.22 V below the awake vref at that crossing and about 0.36 V below it at fs_hot, and in, bus, vhigh and the store and read PMOS gates follow. At ss with resistors bcs and capacitors wcs that level lies 0.13 V above vref, and the held nodes rose by 181 uV. The drawn bank coupled each held node to those nets by 0.99 fF of wiring, 0.29 fF of it to in, 0.21 fF to bus and 0.49 fF to vhigh and the gate tracks, where the in, bus and gate-driver strips crossed the held track and where the TopMetal1 riser to Cs passed over the tracks below the row. The bank alone, with in, bus and vref lowered by 0.22 V, moved its held nodes by -243 to -248 uV, and by -10 to -14 uV with the wiring capacitance taken out. The held-side devices of both rows now sit next to each other with the gate drivers outside them, held is drawn in two pieces that no strip crosses, and the in and bus strips step away from the held strips below the row. The Metal5 plane on vssa also covers the tracks below the row and lies under the TopMetal1 bar that joins the two held pieces. The coupling to the moving nets fell to 0.37 fF, the bank alone moves by -98 to -102 uV, and droop reads 102 uV at that crossing, 83 uV at the other passive crossing and 96 uV at fs_hot. The schematic is unchanged. The extraction puts as=2.3752p on one dummy of each slot, but the drawn diffusions measure as in the schematic, and even that area would add only 22 fA on the NMOS dummy or 70 fA on the PMOS dummy.

@@ -53,8 +53,9 @@ def via2(x, y):
 # track heights: gate nets above the device row, source and drain nets below it
 ABOVE = {'store': 2.3, 'store_b': 3.0, 'read': 3.7, 'store_gate': 4.4, 'dummy_gate': 5.1, 'read_gate': 5.8, 'read_b': 6.5}
 # a second vssa track keeps the bus away from vhigh
-BELOW = {'held': -0.9, 'vdda': -1.6, 'in': -2.3, 'vssa': -3.0, 'bus': -3.7, 'shield': -4.4, 'vhigh': -5.1,
-         'store_gate': -5.8, 'dummy_gate': -6.5, 'read_gate': -7.2}
+# held is drawn in two pieces, under the pmos and under the nmos switches, so that no strip crosses it
+BELOW = {'held': -0.9, 'held_nmos': -0.9, 'vdda': -1.6, 'in': -2.3, 'vssa': -3.0, 'bus': -3.7, 'shield': -4.4,
+         'vhigh': -5.1, 'store_gate': -5.8, 'dummy_gate': -6.5, 'read_gate': -7.2}
 PITCH = 30.4
 CAP_TOP = -8.0
 TRACK_X = (28.3, 10 * PITCH + 20.6)
@@ -68,7 +69,11 @@ def tap_track(key, y, x):
 
 
 # one transistor: the gate goes up to its track, the left and right strips down to theirs
-def mos(kind, w, l, x, gate, left, right, local, above=ABOVE, below=BELOW):
+# a strip in jog steps sideways just below the row, away from a held strip beside it
+JOG_Y = -0.27
+
+
+def mos(kind, w, l, x, gate, left, right, local, above=ABOVE, below=BELOW, jog={}):
     place(pcell(kind, w=f'{w}u', l=f'{l}u', ng='1'), x, 0)
     left_x = x + 0.15
     right_x = x + 0.53 + l
@@ -86,7 +91,12 @@ def mos(kind, w, l, x, gate, left, right, local, above=ABOVE, below=BELOW):
 
     for strip_x, net in ((left_x, left), (right_x, right)):
         track_y = below[net]
-        box(M1, strip_x - 0.08, track_y, strip_x + 0.08, 0.01)
+        if net in jog:
+            box(M1, strip_x - 0.08, JOG_Y - 0.08, strip_x + 0.08, 0.01)
+            step_x = strip_x + jog[net]
+            box(M1, min(strip_x, step_x) - 0.08, JOG_Y - 0.08, max(strip_x, step_x) + 0.08, JOG_Y + 0.08)
+            strip_x = step_x
+        box(M1, strip_x - 0.08, track_y, strip_x + 0.08, 0.01 if net not in jog else JOG_Y)
         tap_track(net if net in GLOBAL else (local, 'below', net), track_y, strip_x)
 
 
@@ -124,15 +134,25 @@ stack_m3 = pcell('via_stack', b_layer='Metal1', t_layer='Metal3')
 for column in range(10):
     x0 = column * PITCH
     place(cs, x0, CAP_TOP - 26.4)
-    box(TM1, x0 + 10.6, CAP_TOP - 1.0, x0 + 12.6, BELOW['held'] + 0.82)
     if column in (0, 9):
         # dummy top plate tied to the bottom plate through a raised piece of the plane
+        box(TM1, x0 + 10.6, CAP_TOP - 1.0, x0 + 12.6, BELOW['held'] + 0.82)
         place(stack_dummy, x0 + 11.6, BELOW['held'])
         box(M5, x0 + 11.29, CAP_TOP - 0.5, x0 + 11.91, BELOW['held'])
     else:
-        place(stack_held, x0 + 11.6, BELOW['held'])
+        # top plate up to both held pieces, with the metal5 plane under the bar between them
+        box(TM1, x0 + 13.7, CAP_TOP - 1.0, x0 + 15.7, BELOW['held'])
+        box(TM1, x0 + 10.1, BELOW['held'] - 0.82, x0 + 19.3, BELOW['held'] + 0.82)
+        place(stack_held, x0 + 11.1, BELOW['held'])
+        place(stack_held, x0 + 18.3, BELOW['held'])
+        box(M5, x0 + 11.7, CAP_TOP - 0.5, x0 + 17.7, BELOW['held'] + 0.82)
 place(pcell('cmim', w='26u', l='26u'), 10 * PITCH, CAP_TOP - 26.6)
 box(M5, -0.6, CAP_TOP - 27.2, 10 * PITCH + 26.6, CAP_TOP)
+
+# the plane also covers the tracks below the row, because in, bus, vhigh and the pmos gate tracks
+# follow vref to its sleep level during a hold, and each fF from them to a held node moved it by
+# about 0.1 % of that step
+box(M5, -0.6, CAP_TOP - 0.5, 10 * PITCH - 1.0, BELOW['held'] - 0.6)
 
 # bottom plates to vssa between every pair of columns, and a vssa shield between top plates,
 # without which neighbouring held nodes coupled by 0.8 fF
@@ -147,8 +167,8 @@ for column in range(10):
     for y in (CAP_TOP - 4.0, CAP_TOP - 13.2, CAP_TOP - 22.4):
         place(stack_dummy, shield_x, y)
 
-# slots
-PMOS_X = (2.6, 4.6, 6.6, 8.6, 10.6, 12.6)
+# slots, with the held-side pmos and nmos devices next to each other and the gate drivers outside them
+PMOS_X = (12.6, 10.6, 8.6, 2.6, 4.6, 6.6)
 NMOS_X = (15.8, 17.7, 19.6, 21.5, 23.4, 25.3)
 for slot in range(1, 9):
     x0 = slot * PITCH
@@ -158,12 +178,13 @@ for slot in range(1, 9):
     xsn, xdn, xrn, xgsn, xgdn, xgrn = (x0 + x for x in NMOS_X)
 
     # store switch, held-side dummies and read switch
-    mos('pmosHV', 1, 0.4, xsp, 'store_gate', 'in', 'held', slot)
+    # both in strips meet in one strip midway between the pmos and nmos switches
+    mos('pmosHV', 1, 0.4, xsp, 'store_gate', 'held', 'in', slot, jog={'in': 1.21})
     mos('pmosHV', 0.5, 0.4, xdp, 'dummy_gate', 'held', 'held', slot)
-    mos('pmosHV', 0.3, 0.4, xrp, 'read_gate', 'held', 'bus', slot)
-    mos('nmosHV', 1, 0.45, xsn, 'store', 'in', 'held', slot)
-    mos('nmosHV', 0.5, 0.45, xdn, 'store_b', 'held', 'held', slot)
-    mos('nmosHV', 0.3, 0.45, xrn, 'read', 'held', 'bus', slot)
+    mos('pmosHV', 0.3, 0.4, xrp, 'read_gate', 'bus', 'held', slot, jog={'bus': -0.55})
+    mos('nmosHV', 1, 0.45, xsn, 'store', 'in', 'held_nmos', slot, jog={'in': -1.21})
+    mos('nmosHV', 0.5, 0.45, xdn, 'store_b', 'held_nmos', 'held_nmos', slot)
+    mos('nmosHV', 0.3, 0.45, xrn, 'read', 'held_nmos', 'bus', slot, jog={'bus': 0.52})
 
     # pmos gate drivers between vhigh and vssa
     mos('pmosHV', 0.5, 0.4, xgsp, 'store', 'vhigh', 'store_gate', slot)
@@ -174,7 +195,7 @@ for slot in range(1, 9):
     mos('nmosHV', 0.5, 0.45, xgrn, 'read', 'vssa', 'read_gate', slot)
     tie('ptap1', x0 + 27.4, 'vssa', slot)
 
-    for net, x in (('store_gate', 14.0), ('dummy_gate', 14.7), ('read_gate', 15.4)):
+    for net, x in (('store_gate', 26.6), ('dummy_gate', 27.3), ('read_gate', 28.0)):
         link(slot, net, x0 + x, ABOVE[net], BELOW[net])
 
     # read_b drives nothing in this bank, so its pin is a bare piece of metal2
