@@ -46,17 +46,41 @@ rpull bus pull 1meg
 vpull pull 0 0.8
 
 .options method=gear reltol=1e-5
+.csparam vdd_value = {vdd}
 .control
 set num_threads=1
 save v(vref) v(vref_bus) v(bus) i(vsupply) i(vrail) i(vtail) i(vbuf1) i(vbuf2)
+
+* settled state: the awake operating point, since the gate filter of the vref mirror
+* holds for milliseconds and five of its time constants are too long to simulate
+let rail = vdd_value
+alter @vsleep[pwl] = [ 0 0 1 0 ]
+alter @vsleep_b[pwl] = [ 0 $&rail 1 $&rail ]
+set vref_end = -1
+set tail_end = 0
+set buf1_end = 0
+set buf2_end = 0
+op
+let value = v(vref)
+set vref_end = "$&value"
+let value = i(vtail)
+set tail_end = "$&value"
+let value = i(vbuf1)
+set buf1_end = "$&value"
+let value = i(vbuf2)
+set buf2_end = "$&value"
+alter @vsleep[pwl] = [ 0 $&rail 1u $&rail 1.001u 0 ]
+alter @vsleep_b[pwl] = [ 0 0 1u 0 1.001u $&rail ]
+
 tran 2n 21u 0 20n
 let ok = 1
-
-* final values 20 us after wake
-meas tran vref_end find v(vref) at=21u
-meas tran tail_end find i(vtail) at=21u
-meas tran buf1_end find i(vbuf1) at=21u
-meas tran buf2_end find i(vbuf2) at=21u
+let vref_end = $vref_end
+let tail_end = $tail_end
+let buf1_end = $buf1_end
+let buf2_end = $buf2_end
+if vref_end < 0 or tail_end = 0 or buf1_end = 0 or buf2_end = 0
+  let ok = 0
+end
 let err_vref = abs(v(vref) - vref_end)
 let err_tail = abs(i(vtail) / tail_end - 1)
 let err_buf1 = abs(i(vbuf1) / buf1_end - 1)
@@ -72,7 +96,7 @@ meas tran late_tail max err_tail from=16u to=21u
 meas tran late_buf1 max err_buf1 from=16u to=21u
 meas tran late_buf2 max err_buf2 from=16u to=21u
 
-* a band still left late in the run means no settling at all
+* a band still left late in the run means no settling to the awake state
 if late_vref > 50u
   let ok = 0
 end

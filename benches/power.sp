@@ -150,5 +150,18 @@ if ok > 0
 else
   echo "power: a measure failed, no figure"
 end
+
+* headroom of the vref mirror cascode, awake in the reset state
+* a short transient from the awake operating point, with sleep held low, because a bare op
+* ignores the held-node initial conditions and does not converge
+alter @va_sleep[pwl] = [ 0 0 1 0 ]
+destroy all
+save all
+tran 1n 20n 0 5n
+let margin = 1e3*(@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vds]-@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vdss])
+let vref_awake = v(xchannel.vref)
+if vref_awake > 1 and vref_awake < 2
+  echo "vref_cascode_vds_minus_vdsat_mv = $&margin"
+end
 .endc
 .end

@@ -87,7 +87,7 @@ isignal 0 in pwl(0 0 4u 0 4.001u 0.5u 6.02u 0.5u 6.021u 0)
 
 .control
 set num_threads=1
-save out
+save out xchannel.vref xchannel.vref_bus
 tran 1n 21.6u 0 50n
 
 let ok = 1
@@ -148,6 +148,78 @@ if ok > 0
   echo "pedestal_shift_fc = $&pedestal_shift_fc"
 else
   echo "supply_step: a measure failed, no figure"
+end
+
+* dc shifts of vref and vref_bus at the end of each read, beside the column's
+let shifts_ok = 1
+let vref_reference_down = -100
+let vref_next_down = -100
+let vref_next_up = -100
+let vref_bus_reference_down = -100
+let vref_bus_next_down = -100
+let vref_bus_next_up = -100
+meas tran vref_reference_down find v(xchannel.vref) at=9.718u
+meas tran vref_next_down find v(xchannel.vref) at=15.638u
+meas tran vref_next_up find v(xchannel.vref) at=21.558u
+meas tran vref_bus_reference_down find v(xchannel.vref_bus) at=9.718u
+meas tran vref_bus_next_down find v(xchannel.vref_bus) at=15.638u
+meas tran vref_bus_next_up find v(xchannel.vref_bus) at=21.558u
+if vref_reference_down < -99 or vref_next_down < -99 or vref_next_up < -99
+  let shifts_ok = 0
+end
+if vref_bus_reference_down < -99 or vref_bus_next_down < -99 or vref_bus_next_up < -99
+  let shifts_ok = 0
+end
+if shifts_ok > 0
+  let vref_shift_down_uv = 1e6 * (vref_next_down - vref_reference_down)
+  let vref_shift_up_uv = 1e6 * (vref_next_up - vref_next_down)
+  let vref_bus_shift_down_uv = 1e6 * (vref_bus_next_down - vref_bus_reference_down)
+  let vref_bus_shift_up_uv = 1e6 * (vref_bus_next_up - vref_bus_next_down)
+  echo "vref_shift_down_uv = $&vref_shift_down_uv"
+  echo "vref_shift_up_uv = $&vref_shift_up_uv"
+  echo "vref_bus_shift_down_uv = $&vref_bus_shift_down_uv"
+  echo "vref_bus_shift_up_uv = $&vref_bus_shift_up_uv"
+  if ok > 0
+    let column_shift_down_uv = 1e6 * (read_next_down - read_reference_down)
+    let column_shift_up_uv = 1e6 * (read_next_up - read_next_down)
+    echo "column_shift_down_uv = $&column_shift_down_uv"
+    echo "column_shift_up_uv = $&column_shift_up_uv"
+  end
+end
+
+* largest vref excursion after each switching event of the reference frame pair, before any step
+* buffer enable until bus reset opens, bus reset open through the read, disable and bus reset close until reset closes
+let events_ok = 1
+let start_enable = -100
+let start_bus_reset = -100
+let start_disable = -100
+meas tran start_enable find v(xchannel.vref) at=9u
+meas tran start_bus_reset find v(xchannel.vref) at=9.3u
+meas tran start_disable find v(xchannel.vref) at=9.74u
+if start_enable < -99 or start_bus_reset < -99 or start_disable < -99
+  let events_ok = 0
+end
+if events_ok > 0
+  let excursion_enable = abs(v(xchannel.vref) - start_enable)
+  let excursion_bus_reset = abs(v(xchannel.vref) - start_bus_reset)
+  let excursion_disable = abs(v(xchannel.vref) - start_disable)
+  let peak_enable = -1
+  let peak_bus_reset = -1
+  let peak_disable = -1
+  meas tran peak_enable max excursion_enable from=9u to=9.3u
+  meas tran peak_bus_reset max excursion_bus_reset from=9.3u to=9.74u
+  meas tran peak_disable max excursion_disable from=9.74u to=9.92u
+  if peak_enable < 0 or peak_bus_reset < 0 or peak_disable < 0
+    let events_ok = 0
+  end
+end
+if events_ok > 0
+  let vref_excursion_enable_uv = 1e6 * peak_enable
+  let vref_excursion_bus_reset_uv = 1e6 * peak_bus_reset
+  let vref_excursion_disable_uv = 1e6 * peak_disable
+  echo "vref_excursion_enable_uv = $&vref_excursion_enable_uv"
+  echo "vref_excursion_bus_reset_uv = $&vref_excursion_bus_reset_uv"
+  echo "vref_excursion_disable_uv = $&vref_excursion_disable_uv"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-satin-frame wake: pedestal 3 us and 40 us after wake, input-referred
+satin-frame wake: pedestal 3 us after wake against the settled channel, input-referred
 .include ../cells/satin_channel.spice
 .include ../cells/satin_level_shifter.spice
 .include ../cells/satin_bias.spice
@@ -69,6 +69,11 @@ isignal 0 in pwl(0 0 43.96u 0 43.961u 0.5u 45.98u 0.5u 45.981u 0)
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
+* the column starts at 0 V in both runs, as after sleep, so that the first read slews it fully;
+* left to the operating point, the disabled buffer leaks it to 0.9 V asleep and to vdda awake,
+* and at ff_hot the settled run's read then came 1.34 mV below the early one
+.ic v(out)=0
+
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
 .options method=gear rshunt=1e13 abstol=1e-11 reltol=1e-5
 
@@ -110,17 +115,52 @@ if ok > 0
     let ok = 0
   end
 end
+set ok_early = "$&ok"
+set read_early = "$&read_early"
+set read_late = "$&read_settled"
+set held_early = "$&held_early"
+let gain_value = -1
+if ok > 0
+  let gain_value = gain_mv_per_pc
+end
+set gain_mv_per_pc = "$&gain_value"
+
+* settled reference: the same frame in a run started from the awake operating point
+* the gate filter of the vref mirror takes milliseconds, so five of its time constants are not simulated
+alter @va_sleep[pwl] = [ 0 0 1e-3 0 ]
+alter @va_kick[pwl] = [ 0 0 1e-3 0 ]
+destroy all
+tran 1n 6.78u 0 20n
+let ok = $ok_early
+let time_end = time[length(time) - 1]
+if time_end < 6.77u
+  echo "wake: the awake run stopped at $&time_end s"
+  let ok = 0
+end
+let read_awake = -100
+let held_awake = -100
+meas tran read_awake find v(out) at=6.758u
+meas tran held_awake find v(xchannel.xstorage.held1) at=6.018u
+if read_awake < -99 or held_awake < -99
+  let ok = 0
+end
 
 if ok > 0
+  let read_early = $read_early
+  let read_late = $read_late
+  let held_early = $held_early
+  let gain_mv_per_pc = $gain_mv_per_pc
   let pedestal_early_mv = 1000 * read_early
-  let pedestal_settled_mv = 1000 * read_settled
-  let held_shift_uv = 1e6 * (held_early - held_settled)
-  let shift_fc = 1e6 * (read_early - read_settled) / gain_mv_per_pc
+  let pedestal_settled_mv = 1000 * read_awake
+  let held_shift_uv = 1e6 * (held_early - held_awake)
+  let shift_fc = 1e6 * (read_early - read_awake) / gain_mv_per_pc
+  let shift_40us_fc = 1e6 * (read_early - read_late) / gain_mv_per_pc
   let pedestal_error_fc = abs(shift_fc)
   echo "pedestal_early_mv = $&pedestal_early_mv"
   echo "pedestal_settled_mv = $&pedestal_settled_mv"
   echo "held_shift_uv = $&held_shift_uv"
   echo "gain_mv_per_pc = $&gain_mv_per_pc"
+  echo "pedestal_shift_40us_fc = $&shift_40us_fc"
   echo "pedestal_shift_signed_fc = $&shift_fc"
   echo "pedestal_error_fc = $&pedestal_error_fc"
 else

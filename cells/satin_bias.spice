@@ -2,38 +2,73 @@
 
 * iref input
 * series switch opens the iref path asleep, so the iref rail delivers no current
-xsw_iref iref sleep_b ntop vssa sg13_hv_nmos w=4u l=0.45u ng=1
-* input cascode diode, wide so that it costs little headroom
-xn_cas_in ntop ntop nmid vssa sg13_hv_nmos w=20u l=1u ng=2
-* input diode, long to lower its noise and mismatch
-xn_dio nmid nmid vssa vssa sg13_hv_nmos w=10u l=2u ng=1
+* a pmos in a well on iref, because ntop sits up to 1.7 V above vssa, where an nmos switch barely conducts
+xsw_iref ntop sleep iref iref sg13_hv_pmos w=4u l=0.4u ng=1
+* wide-swing input, the resistor puts the cascode gate ntop 0.5 V above the mirror gate nmid
+* so that every sink keeps 0.2 V beyond its vdsat and its current does not follow vdda
+xr_in ntop nmid vssa rppd w=1u l=200u
+xn_cas_in nmid ntop nsrc_in vssa sg13_hv_nmos w=20u l=2u ng=2
+xn_dio nsrc_in nmid vssa vssa sg13_hv_nmos w=10u l=8u ng=1
 * pull-down of the input gates asleep, no current flows because the series switch is open
 xn_off_in ntop sleep vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 
-* vbp branch sink
-xn_cas_bp ncas ntop nsink vssa sg13_hv_nmos w=20u l=1u ng=2
-xn_mir_bp nsink nmid vssa vssa sg13_hv_nmos w=10u l=2u ng=1
-
-* vbp diode, the common bias interface
+* vbp branch, cascoded sink
+xn_cas_bp vbp ntop nsink_bp vssa sg13_hv_nmos w=20u l=2u ng=2
+xn_mir_bp nsink_bp nmid vssa vssa sg13_hv_nmos w=10u l=8u ng=1
+* vbp diode, shared by the integrator tail, the follower tails and the column buffer's own copy
 xp_dio vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
-* stacked cascode diode, sets the gate of the vref cascode one vsg below vbp
-xp_cas_dio ncas ncas vbp vdda sg13_hv_pmos w=40u l=0.5u ng=4
 * decoupling to vdda, so that vbp follows a vdda step
 xc_bp vbp vdda cap_cmim w=26u l=26u
-* asleep vbp and ncas go to vdda and every consumer is off
 xp_off_bp vbp sleep_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
+
+* reference diode branch, 2.5 uA into a quarter of the vref mirror at its current density
+* the sink is 5.1 um wide rather than 5 um, which puts vref at 1.50 V at tt
+xn_cas_gd sense ntop nsink_gd vssa sg13_hv_nmos w=5u l=2u ng=1
+xn_mir_gd nsink_gd nmid vssa vssa sg13_hv_nmos w=5.1u l=16u ng=1
+xr_deg_gd vdda ndeg_gd vssa rppd w=1u l=620u
+xp_mir_gd nsrc_gd diode ndeg_gd vdda sg13_hv_pmos w=5u l=4u ng=1
+xp_cas_gd sense ncas nsrc_gd vdda sg13_hv_pmos w=10u l=1u ng=1
+* compensation, the dominant pole of the loop
+xc_sense sense vdda cap_cmim w=9u l=9u
+
+* loop from sense back to diode through a pmos and an nmos follower, so that diode is driven
+* from a low impedance, and sense sits near diode, where the cascoded sink still has headroom
+xr_lift vdda nlift vssa rhigh w=0.5u l=150u
+xp_fol_gd nfol_gd sense nlift vdda sg13_hv_pmos w=10u l=0.5u ng=1
+xn_on_fol_gd nfol_gd sleep_b vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
+xp_on_drv ndrv sleep vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xn_drv ndrv nlift diode vssa sg13_hv_nmos w=20u l=1u ng=2
+* 10 uA through 30 kohm puts the cascode gate ncas 0.3 V below diode
+xr_cas diode ncas_r vssa rppd w=1u l=116u
+xn_on_cas ncas_r sleep_b ncas vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xn_bias_gd ncas nmid vssa vssa sg13_hv_nmos w=10u l=8u ng=1
+* asleep diode and sense go to vssa and ncas to vdda, so every pmos path is open and the
+* nmos follower charges diode at once after wake
+xn_off_diode diode sleep vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
+xn_off_sense sense sleep vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xp_off_cas ncas sleep_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
 
-* vref current mirror, cascoded for a low vdda sensitivity
-xp_mir_ref nsrc vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
-xp_cas_ref vraw ncas nsrc vdda sg13_hv_pmos w=40u l=0.5u ng=4
+* gate filter of the vref mirror, 30 Mohm and 10 pF, corner near 500 Hz
+* the resistor's body and the capacitor go to vdda, because the gate must follow a vdda step
+xr_filt_gate diode gate vdda rhigh w=0.5u l=10150u
+xc_gate gate vdda cap_cmim w=82u l=82u
+* kick bypass, an nmos because gate sits 1.0 to 1.9 V above vssa, where a pmos switch barely conducts
+xn_kick_gate diode kick gate vssa sg13_hv_nmos w=0.8u l=0.45u ng=1
+* half-size dummy takes back the channel charge that the opening switch leaves on gate
+xn_kick_gate_dum gate kick_b gate vssa sg13_hv_nmos w=0.4u l=0.45u ng=1
+
+* vref current mirror, degenerated and long to lower its flicker noise
+xr_deg_ref vdda ndeg_ref vssa rppd w=1u l=155u
+xp_mir_ref nsrc_ref gate ndeg_ref vdda sg13_hv_pmos w=20u l=4u ng=2
+xp_cas_ref vraw ncas nsrc_ref vdda sg13_hv_pmos w=40u l=1u ng=4
 * iref x r gives 1.50 V, referenced to vssa
 xr_ref vraw vssa vssa rppd w=1u l=584u
+xc_raw vraw vssa cap_cmim w=12u l=12u
 
 * follower from vraw, drives the filter and charges it during kick
 xp_tail_fol nfol vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
-xp_in_fol nfol_l vraw nfol vdda sg13_hv_pmos w=80u l=0.5u ng=8
-xp_fb_fol drive drive nfol vdda sg13_hv_pmos w=80u l=0.5u ng=8
+xp_in_fol nfol_l vraw nfol nfol sg13_hv_pmos w=80u l=0.5u ng=8
+xp_fb_fol drive drive nfol nfol sg13_hv_pmos w=80u l=0.5u ng=8
 xn_ld_fol nfol_l nfol_l vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 xn_ld_fol_out drive nfol_l vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 * asleep the tail and load gates are grounded, so that neither the pair nor the output device drains the keeper
@@ -49,16 +84,21 @@ xc_filt vref vssa cap_cmim w=63u l=63u
 * kick bypass of the filter resistor
 xn_kick drive kick vref vssa sg13_hv_nmos w=2u l=0.45u ng=1
 xp_kick drive kick_b vref vdda sg13_hv_pmos w=2u l=0.4u ng=1
-* half-size dummies take back the channel charge that the opening switch leaves on vref
-xn_kick_dum vref kick_b vref vssa sg13_hv_nmos w=1u l=0.45u ng=1
+* dummies take back the channel charge that the opening switch leaves on vref
+* the nmos dummy is 5 % over half size, because the nmos sends more than half its charge to vref at ff_hot
+xn_kick_dum vref kick_b vref vssa sg13_hv_nmos w=1.05u l=0.45u ng=1
 xp_kick_dum vref kick vref vdda sg13_hv_pmos w=1u l=0.4u ng=1
 
-* bus follower from the follower output ahead of the filter, so that the gate charge of its pair
-* during a bus reset reaches vref only through the filter
-xr_bus_in drive bus_in vssa rppd w=1u l=190u
-xc_bus_in bus_in vssa cap_cmim w=12u l=12u
+* bus reference, a mirror of its own from gate, 2.5 uA into 600 kohm
+xr_deg_bus vdda ndeg_bus vssa rppd w=1u l=620u
+xp_mir_bus nsrc_bus gate ndeg_bus vdda sg13_hv_pmos w=5u l=4u ng=1
+xp_cas_bus bus_raw ncas nsrc_bus vdda sg13_hv_pmos w=10u l=1u ng=1
+xr_bus bus_raw vssa vssa rppd w=1u l=2336u
+xc_bus_raw bus_raw vssa cap_cmim w=12u l=12u
+
+* bus follower
 xp_tail_bus nbus vbp vdda vdda sg13_hv_pmos w=5u l=2u ng=1
-xp_in_bus nbus_l bus_in nbus vdda sg13_hv_pmos w=10u l=1u ng=1
+xp_in_bus nbus_l bus_raw nbus vdda sg13_hv_pmos w=10u l=1u ng=1
 xp_fb_bus vref_bus vref_bus nbus vdda sg13_hv_pmos w=10u l=1u ng=1
 xn_ld_bus nbus_l nbus_l vssa vssa sg13_hv_nmos w=2u l=4u ng=1
 xn_ld_bus_out vref_bus nbus_l vssa vssa sg13_hv_nmos w=2u l=4u ng=1
