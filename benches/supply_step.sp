@@ -188,7 +188,7 @@ if shifts_ok > 0
 end
 
 * largest vref excursion after each switching event of the reference frame pair, before any step
-* buffer enable until bus reset opens, bus reset open through the read, disable and bus reset close until reset closes
+* buffer enable until bus reset opens, bus reset open through the read, disable and bus reset close until reset opens
 let events_ok = 1
 let start_enable = -100
 let start_bus_reset = -100
