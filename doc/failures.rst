@@ -117,3 +117,23 @@ Buffer pair and the first read after wake
 
 Buffer enable kick on vbp
   A 13 to 38 fF capacitor from output_enable to vbp added a spike and left the dip, which builds over tens of ns as the current sources' drains settle, and a 100 kohm, 0.6 pF filter on the load gate held the load current back for hundreds of ns (buffer_settle 5 uV, schematic, tt). The kick was cut at its source with l=1u current sources of a quarter of the gate area. Shorter ones (l=0.5u, 0.8u) lowered the step to 3 to 6 mV but raised the buffer's shift per 100 mV of rail to about 50 uV at ss_cold.
+
+Neighbouring storage plates
+  In the first drawn storage bank the TopMetal1 top plates of neighbouring Cs coupled by 0.8 fF (extracted netlist of satin_storage from signoff extract, before any bench ran), so writing a slot would have moved the slot beside it by 0.08 % of the step. A TopMetal1 shield on vssa now runs between every pair of plates, tied down to the Metal5 bottom-plate plane, and the extraction shows no coupling between held nodes. The capacitor pitch grew from 30 to 30.4 um to fit it.
+
+Storage bus beside vhigh
+  The same layout ran the bus track between the in and vhigh tracks, which coupled the bus to in by 33 fF and to vhigh by 34 fF (extracted netlist of satin_storage). A read would then have stepped vhigh, the off level of every held-side PMOS gate, by about 3 % of the bus swing. The bus now runs between two vssa tracks, and in between vdda and vssa.
+
+Tail well tie in the drawn integrator
+  The 120u/2u tail drawn as one twelve-finger PCell left its middle 24 um from the nearest well tie, and the kit's DRC reported LU.a once (signoff run --only drc on the first draft of layout/satin_integrator.py). The tail is drawn as two 60u/2u halves with an ntap1 between them.
+
+One track for a drain net and a gate net
+  vcn is both a drain net and a gate net in the NMOS row of the drawn integrator. The first draft of the layout script drew a single metal2 track for both, which left the drain of the vcn diode open, and LVS reported vcn split in two (signoff extract, extracted layout). Drain and gate tracks are now drawn apart.
+
+Cosimulated controls
+  With the repaired blocks, exposure stopped with 'timestep too small' at 32.35 us at tt and 8.73 us at sf_cold (schematic), where the first cut had run through. Newton failed at one point from a 10 ns step down to the 1e-19 s floor, at a control edge or during the kick, mostly with trouble at vdda and once at a level-shifter latch node. Each change moved the stop rather than removing it (exposure and hand-run copies of its deck, extracted integrator and storage bank): a cosimulation delay of 42.5 ns instead of 25 ns, every sequencer output resampled on the falling clock edge, 5 ns bridge edges, itl4 of 40, reltol 1e-5, 5 fF on the level-shifter nodes, and 200 ohm between each bridge and its buffer (which ran through tt and sf_cold but stopped at 1.24 us at ss_cold and at 36.3 us at ff_hot). The same controls recorded from the RTL and played as PWL, in ramp_1us at ff_hot with tmax 10 ns, ran through, so the stops need the bridges of the cosimulation. With reltol 1e-4 and tmax 5 ns on top of the 200 ohm and the resampling, exposure gives 8 frames at every corner; it then takes about 7 min at tt on a shared machine.
+Mismatch sample of flat
+  After the level-shifter wire loads, flat stopped with 'timestep too small' (trouble with node vdda) in mismatch sample 5 (schematic), and with the integrator and storage bank extracted in sample 4 at 25.1 us, while the other seven samples gave frame 1's gain within 0.009 % of the mean. As in exposure, Newton failed at one point down to the step floor, and the stop moved with every change of the design. With reltol 1e-4 sample 4 runs through and gives -0.012 % (flat run by hand on sample 4's deck, tt, extracted integrator and storage).
+
+Gmin stepping ends above the shunt
+  The asleep operating point of droop failed at sf_cold, and that of wake with the planted reference-switch fault failed at ff_hot, where the open reference switch leaves ref floating on Cd (signoff sim at one corner, extracted integrator and storage bank, the other blocks schematic). Every node ended at NaN after the transient operating point. ngspice's dynamic gmin stepping lowers its diagonal conductance only to the larger of gmin (1e-12 by default) and 1/rshunt, and then solves once with 1/rshunt alone. The log shows no failed gmin step, so it was that last solve, a drop of 1,000 times on every node at rshunt 1e15 (10 times at 1e13), that did not converge, and true gmin stepping, source stepping and the transient operating point then failed as well. The same jump explains why larger shunts failed more often (see Shunt resistance in the PWL benches). droop and wake now set gmin equal to 1/rshunt, so the stepping ends at the shunt itself. No device in these decks draws current through gmin, because the kit's PSP model carries a fixed 1e-15 of its own and the rppd model has no junction, so only the path to the solution changes. In the same runs, the clean wake at ff_hot had needed source stepping, and its asleep operating point now comes from gmin stepping and lies within 0.8 uV of the old one on every node. Its figure moved from 0.022 to 0.002 fC, within what reltol 1e-5 allows on a 1.36 V column. droop read 33 uV at tt before and after, and 71 uV at sf_cold. Without a shunt and with the default gmin, droop at sf_cold failed too, with the joins between the ten pieces of the drawn vcp rppd reported singular.
