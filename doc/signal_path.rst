@@ -100,6 +100,59 @@ The lag sum stays above the 5 ns that was budgeted for it, because the loop alon
 
 The noise bench measures the lag at out near vref, which is the dark level, where the store switch conducts least. At ss_cold and fs_hot vref is near 1.65 V with the rail at 3.0 V, so the store NMOS has little overdrive there and the store lag grows to 5.3 to 5.7 ns.
 
+Read path
+---------
+
+The reading term is the column noise in the reading state of the noise bench, referred to the input through the read share and the buffer. It comes from three sources of about equal weight. The read TG's own thermal noise reaches the column across the buffer's bandwidth, whose unity-gain frequency the 400 ns settle and the first read after wake at fs_hot hold near 5 MHz. The buffer's first stage adds about kT over its Miller capacitance, and its output node about kT over the capacitance on out (the column and the buffer's own capacitor). Each pF of either lowers the noise only with more slew current.
+
+The figures below are schematic figures, with the reading term from runs of the reading state of the noise bench made by hand at 70 C with the extracted integrator and storage bank, and the rest from buffer_loop and buffer_settle. Current is the buffer's draw from the rail while enabled at tt, including its bias line, gm is taken from the reading state at tt and 70 C, and settling is the error 400 ns after the 0.8 V step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - Current (uA)
+     - Pair gm, output gm (mS)
+     - Miller, on out (pF)
+     - Unity-gain frequency (MHz)
+     - Phase margin (deg)
+     - Settling, tt and fs_hot (uV)
+     - Reading term, tt and fs_hot (e- rms)
+   * - First cut: 11.7 uA tail, 12u/0.5u pair, 25.7 uA load
+     - 42
+     - 0.069, 0.35
+     - 2.4, none
+     - 4.7
+     - 71.6
+     - 6, 16
+     - 1501, 1616
+   * - 18.5 uA tail, 15u/0.5u pair, 42 uA load
+     - 65
+     - 0.099, 0.61
+     - 3, 1
+     - 5.3
+     - 75.4
+     - 4, 11
+     - 1243, 1352
+   * - 33 uA tail, 30u/0.5u pair, 79 uA load
+     - 115
+     - 0.18, 1.14
+     - 7, 2.5
+     - 4.3
+     - 76.0
+     - 19, 70
+     - 941, 1033
+   * - The design: 40 uA tail, 36u/0.5u pair, 79 uA load
+     - 123
+     - 0.22, 1.14
+     - 7, 2.5
+     - 5.2
+     - 73.5
+     - 10, 16
+     - 970, 1071
+
+While the buffer reads, the channel draws 1.02 mW, against 0.76 mW with the first cut's buffer (power deck run by hand with output_enable high through the eight frames, tt, schematic). The power bench measures the channel while it integrates, when the buffer is disabled and only its bias line draws current (2.5 uA and its copy).
+
 Held-node leakage
 -----------------
 
