@@ -27,21 +27,22 @@ xmp_in2 stage1 in tail tail sg13_hv_pmos w=36u l=0.5u ng=8
 xmn_mirror1 mirror mirror vssa vssa sg13_hv_nmos w=11u l=5u
 xmn_mirror2 stage1 mirror vssa vssa sg13_hv_nmos w=11u l=5u
 
-* second stage, about 1.1 ms near weak inversion, so that p2 sits far above the unity-gain frequency on 4.5 pf
-xmn_out out stage1 vssa vssa sg13_hv_nmos w=70u l=0.5u ng=16
-* 79 ua source, the column, xc_out and the miller capacitor rise at about 7 v/us
-xmp_load load_source bias vdda vdda sg13_hv_pmos w=36.5u l=1u ng=8
-xmp_enable_load out output_enable_b load_source vdda sg13_hv_pmos w=20u l=0.4u ng=4
+* second stage, about 1.6 ms near weak inversion, so that p2 sits far above the unity-gain frequency on 10 pf
+xmn_out out stage1 vssa vssa sg13_hv_nmos w=80u l=0.5u ng=20
+* 117 ua source, the column, xc_out and the miller capacitor rise at about 7 v/us
+xmp_load load_source bias vdda vdda sg13_hv_pmos w=55u l=1u ng=8
+xmp_enable_load out output_enable_b load_source vdda sg13_hv_pmos w=28u l=0.4u ng=4
 
 * miller compensation, 7 pf
-* the nulling resistor stays near 0.4/gm of the output device, because its noise reaches the column directly
+* the nulling resistor stays near half of 1/gm of the output device, because its noise reaches the column directly
 xr_zero stage1 zero vssa rppd w=2u l=2.5u
 xc_miller zero out cap_cmim w=68.3u l=68.3u
 
-* 2.5 pf on out, beside the 2 pf column, lowers the output node's share of the column noise
+* 8 pf on out, beside the 2 pf column, lowers the output node's share of the column noise
+* and, with the load scaled to it, shortens the enable from an empty column at fs_hot
 * top plate on vssa, because the kit's 55 mohm series resistor on the floating out of a disabled
 * buffer made the asleep and awake operating points of power fail
-xc_out vssa out cap_cmim w=40.8u l=40.8u
+xc_out vssa out cap_cmim w=73u l=73u
 
 * off state, every internal node pulled low so the pair and second stage stay off
 xmn_tail_off tail output_enable_b vssa vssa sg13_hv_nmos w=1u l=0.5u

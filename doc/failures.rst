@@ -166,7 +166,7 @@ Buffer tail and Miller capacitor at fs_hot
   With a 33 uA tail on a 7 pF Miller capacitor the pair slewed for about 170 ns, and the falling 0.8 V step was 70 uV short at 400 ns at fs_hot (buffer_settle run by hand, schematic). An 8 pF Miller capacitor on a 39 uA tail brought the reading term to 885 to 903 e- at tt (reading state by hand, 70 C, extracted integrator and storage), but left the falling step 146 to 161 uV short at fs_hot.
 
 Buffer enable from an empty column
-  The column starts from 0 V at the first read after sleep, and it must have settled when the bus reset opens 300 ns after enable, because the pair's gate charge that moves after that lands on the floating bus. With a 6 pF Miller capacitor, 4 pF on out in all and a 40 to 46 uA load, the column was 32 to 111 mV short at 300 ns at tt (buffer_settle, enable error, run by hand, schematic). With 7 pF, a 26u/0.5u pair and a 39 uA tail it was still 1.5 to 2.0 mV short at fs_hot, whether the load carried 77 or 90 uA and whether out carried 1.5 or 2.5 pF, and it came to 0.98 mV with a 32u pair and 0.28 mV with a 6 pF Miller capacitor. The 36u/0.5u pair of the design gives 0.35 mV, and with it the first read after wake at fs_hot is 0.33 fC from the awake read, against 0.31 fC with the first cut's buffer (wake, schematic).
+  The column starts from 0 V at the first read after sleep, and it must have settled when the bus reset opens 300 ns after enable, because the pair's gate charge that moves after that lands on the floating bus. With a 6 pF Miller capacitor, 4 pF on out in all and a 40 to 46 uA load, the column was 32 to 111 mV short at 300 ns at tt (buffer_settle, enable error, run by hand, schematic). With 7 pF, a 26u/0.5u pair and a 39 uA tail it was still 1.5 to 2.0 mV short at fs_hot, whether the load carried 77 or 90 uA and whether out carried 1.5 or 2.5 pF, and it came to 0.98 mV with a 32u pair and 0.28 mV with a 6 pF Miller capacitor. A 36u/0.5u pair gives 0.35 mV, and 0.05 mV once out carries 8 pF with the load at 117 uA. With the design the first read after wake at fs_hot is 0.34 fC from the awake read, against 0.31 fC with the first cut's buffer (wake, schematic).
 
 Buffer reading term with the Miller and output capacitances raised
-  The buffer now has a 40 uA tail, a 36u/0.5u pair, an 11u/5u mirror, a 7 pF Miller capacitor behind a 2u/2.5u nulling resistor, a 70u/0.5u output device, a 79 uA load, 2.5 pF from out to vssa and 3 pF on its bias line. It brings the reading term from 1501 to 970 e- at tt, 1020 at ss_cold, 885 at ff_hot, 953 at sf_cold and 1071 at fs_hot (noise, extracted integrator and storage, 70 C), against 900, with the rows of the buffer met (buffer_loop, buffer_settle, wake, schematic). The budget is missed at every corner but ff_hot. The read switch's own thermal noise across the bandwidth that a 400 ns settle needs gives the column 39 uV at tt, 45 uV at fs_hot and 55 uV at ss_cold, where the 3.0 V rail leaves the read TG with less drive (reading state by hand, 70 C), which is 500 to 640 e- on its own. The buffer's own noise follows kT over its Miller capacitance and over the capacitance on out, and every pF of either needs about 6 uA more in the load and, for the Miller capacitance, as much again in the tail, so the buffer draws 123 uA while it reads, against 42 uA for the first cut's, and the channel then draws 1.02 mW (power deck run by hand with output_enable high through the frames, tt). The power bench, which measures the channel while it integrates with the buffer disabled, still gives 0.634 mW. Meeting 900 e- at fs_hot would take about 1.8 times these capacitances and currents, or a read switch of lower resistance in satin_storage.
+  The buffer now has a 40 uA tail, a 36u/0.5u pair, an 11u/5u mirror, a 7 pF Miller capacitor behind a 2u/2.5u nulling resistor, an 80u/0.5u output device, a 117 uA load, 8 pF from out to vssa and 3 pF on its bias line. It brings the reading term from 1501 to 861 e- at tt, 926 at ss_cold, 783 at ff_hot, 842 at sf_cold and 956 at fs_hot (noise, extracted integrator and storage, 70 C), against 900, with the rows of the buffer met (buffer_loop, buffer_settle, wake, schematic). With 2.5 pF on out and a 79 uA load it had been 885 to 1071 e-. The budget is missed at ss_cold and fs_hot. The read switch's own thermal noise across the bandwidth that a 400 ns settle needs gives the column 37 uV at tt, 43 uV at fs_hot and 53 uV at ss_cold, where the 3.0 V rail leaves the read TG with less drive (reading state by hand, 70 C), which is 480 to 620 e- on its own. The buffer's own noise follows kT over its Miller capacitance and over the capacitance on out, and every pF of either needs about 7 uA more in the load and, for the Miller capacitance, 6 uA more in the tail. The buffer therefore draws 161 uA while it reads, against 42 uA for the first cut's, and the channel then draws 1.15 mW (power deck run by hand with output_enable high through the frames, tt). The power bench, which measures the channel while it integrates with the buffer disabled, gives 0.634 mW. At fs_hot the first stage now dominates the buffer's own noise, and meeting 900 e- there would take about half again as much Miller capacitance, which the falling step at fs_hot allows only with a larger tail, or a read switch of lower resistance in satin_storage.

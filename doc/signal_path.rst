@@ -142,7 +142,7 @@ The figures below are schematic figures, with the reading term from runs of the 
      - 76.0
      - 19, 70
      - 941, 1033
-   * - The design: 40 uA tail, 36u/0.5u pair, 79 uA load
+   * - 40 uA tail, 36u/0.5u pair, 79 uA load
      - 123
      - 0.22, 1.14
      - 7, 2.5
@@ -150,8 +150,16 @@ The figures below are schematic figures, with the reading term from runs of the 
      - 73.5
      - 10, 16
      - 970, 1071
+   * - The design: 40 uA tail, 36u/0.5u pair, 117 uA load
+     - 161
+     - 0.22, 1.58
+     - 7, 8
+     - 5.1
+     - 72.7
+     - 12, 15
+     - 861, 956
 
-While the buffer reads, the channel draws 1.02 mW, against 0.76 mW with the first cut's buffer (power deck run by hand with output_enable high through the eight frames, tt, schematic). The power bench measures the channel while it integrates, when the buffer is disabled and only its bias line draws current (2.5 uA and its copy).
+While the buffer reads, the channel draws 1.15 mW, against 0.76 mW with the first cut's buffer (power deck run by hand with output_enable high through the eight frames, tt, schematic). The power bench measures the channel while it integrates, when the buffer is disabled and only its bias line draws current (2.5 uA and its copy). The buffer's cap_cmim (Miller, on out and on the bias line) takes about 12,000 um2, against 2,300 um2 for the first cut's.
 
 Held-node leakage
 -----------------
