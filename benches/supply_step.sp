@@ -83,8 +83,11 @@ isignal 0 in pwl(0 0 4u 0 4.001u 0.5u 6.02u 0.5u 6.021u 0)
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
-.options method=gear rshunt=1e13 abstol=1e-11 reltol=1e-5
+* gmin equals 1/rshunt, so that gmin stepping ends at the shunt instead of jumping down to it
+.options method=gear rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
 
+.csparam vdd_value = {vdd}
+.csparam vddl_value = {vddl}
 .control
 set num_threads=1
 save out xchannel.vref xchannel.vref_bus
@@ -150,7 +153,7 @@ else
   echo "supply_step: a measure failed, no figure"
 end
 
-* dc shifts of vref and vref_bus at the end of each read, beside the column's
+* shifts of vref and vref_bus at the end of each read after a step, beside the column's
 let shifts_ok = 1
 let vref_reference_down = -100
 let vref_next_down = -100
@@ -187,16 +190,40 @@ if shifts_ok > 0
   end
 end
 
-* largest vref excursion after each switching event of the reference frame pair, before any step
-* buffer enable until bus reset opens, bus reset open through the read, disable and bus reset close until reset opens
+* readout from the awake operating point, the integrator held in reset as in a readout
+* the frames above close reset 20 ns before each buffer enable, and the filtered vref then recovers
+* for microseconds from the reset switch, which would hide the buffer's own share
+let logic = vddl_value
+alter @va_sleep[pwl] = [ 0 0 1e-3 0 ]
+alter @va_kick[pwl] = [ 0 0 1e-3 0 ]
+alter @va_reset[pwl] = [ 0 $&logic 1e-3 $&logic ]
+alter @va_store1[pwl] = [ 0 0 1e-3 0 ]
+alter @va_output_enable[pwl] = [ 0 0 0.3e-6 0 0.301e-6 $&logic 1.04e-6 $&logic 1.041e-6 0 ]
+alter @va_bus_reset[pwl] = [ 0 $&logic 0.6e-6 $&logic 0.601e-6 0 1.04e-6 0 1.041e-6 $&logic ]
+alter @va_read1[pwl] = [ 0 0 0.62e-6 0 0.621e-6 $&logic 1.02e-6 $&logic 1.021e-6 0 ]
+destroy all
+save out xchannel.vref xchannel.vref_bus
+tran 1n 1.6u 0 20n
 let events_ok = 1
+let time_end = time[length(time) - 1]
+if time_end < 1.59u
+  echo "supply_step: the readout run stopped at $&time_end s"
+  let events_ok = 0
+end
 let start_enable = -100
 let start_bus_reset = -100
 let start_disable = -100
-meas tran start_enable find v(xchannel.vref) at=9u
-meas tran start_bus_reset find v(xchannel.vref) at=9.3u
-meas tran start_disable find v(xchannel.vref) at=9.74u
+let vref_awake = -100
+let vref_bus_awake = -100
+meas tran start_enable find v(xchannel.vref) at=0.3u
+meas tran start_bus_reset find v(xchannel.vref) at=0.6u
+meas tran start_disable find v(xchannel.vref) at=1.04u
+meas tran vref_awake find v(xchannel.vref) at=0.29u
+meas tran vref_bus_awake find v(xchannel.vref_bus) at=0.29u
 if start_enable < -99 or start_bus_reset < -99 or start_disable < -99
+  let events_ok = 0
+end
+if vref_awake < -99 or vref_bus_awake < -99
   let events_ok = 0
 end
 if events_ok > 0
@@ -206,9 +233,9 @@ if events_ok > 0
   let peak_enable = -1
   let peak_bus_reset = -1
   let peak_disable = -1
-  meas tran peak_enable max excursion_enable from=9u to=9.3u
-  meas tran peak_bus_reset max excursion_bus_reset from=9.3u to=9.74u
-  meas tran peak_disable max excursion_disable from=9.74u to=9.92u
+  meas tran peak_enable max excursion_enable from=0.3u to=0.6u
+  meas tran peak_bus_reset max excursion_bus_reset from=0.6u to=1.04u
+  meas tran peak_disable max excursion_disable from=1.04u to=1.6u
   if peak_enable < 0 or peak_bus_reset < 0 or peak_disable < 0
     let events_ok = 0
   end
@@ -220,6 +247,28 @@ if events_ok > 0
   echo "vref_excursion_enable_uv = $&vref_excursion_enable_uv"
   echo "vref_excursion_bus_reset_uv = $&vref_excursion_bus_reset_uv"
   echo "vref_excursion_disable_uv = $&vref_excursion_disable_uv"
+end
+set vref_awake = "$&vref_awake"
+set vref_bus_awake = "$&vref_bus_awake"
+set events_ok = "$&events_ok"
+
+* dc shifts per 100 mV of rail, from the awake operating point at the lower rail
+let rail_low = vdd_value - 0.1
+alter @vdda_source[pwl] = [ 0 $&rail_low 1e-3 $&rail_low ]
+destroy all
+save xchannel.vref xchannel.vref_bus
+tran 1n 20n 0 5n
+let vref_low = -100
+let vref_bus_low = -100
+meas tran vref_low find v(xchannel.vref) at=20n
+meas tran vref_bus_low find v(xchannel.vref_bus) at=20n
+let vref_awake = $vref_awake
+let vref_bus_awake = $vref_bus_awake
+if $events_ok > 0 and vref_low > -99 and vref_bus_low > -99
+  let vref_dc_shift_uv = 1e6 * (vref_awake - vref_low)
+  let vref_bus_dc_shift_uv = 1e6 * (vref_bus_awake - vref_bus_low)
+  echo "vref_dc_shift_uv = $&vref_dc_shift_uv"
+  echo "vref_bus_dc_shift_uv = $&vref_bus_dc_shift_uv"
 end
 .endc
 .end

@@ -82,12 +82,14 @@ xr_filt drive vref vssa rppd w=1u l=2450u
 xc_filt vref vssa cap_cmim w=63u l=63u
 
 * kick bypass of the filter resistor
-xn_kick drive kick vref vssa sg13_hv_nmos w=2u l=0.45u ng=1
-xp_kick drive kick_b vref vdda sg13_hv_pmos w=2u l=0.4u ng=1
-* dummies take back the channel charge that the opening switch leaves on vref
-* the nmos dummy is 5 % over half size, because the nmos sends more than half its charge to vref at ff_hot
-xn_kick_dum vref kick_b vref vssa sg13_hv_nmos w=1.05u l=0.45u ng=1
-xp_kick_dum vref kick vref vdda sg13_hv_pmos w=1u l=0.4u ng=1
+* the pmos sits in a well of its own on drive, which follows vref, so it has no body effect and
+* its junctions do not couple vref to vdda
+xn_kick drive kick vref vssa sg13_hv_nmos w=1u l=0.45u ng=1
+xp_kick drive kick_b vref drive sg13_hv_pmos w=2u l=0.4u ng=1
+* half-size dummies take back the channel charge that the opening switch leaves on vref
+* the nmos dummy is small because its channel, on while kick is low, couples vref to kick_b at vdda
+xn_kick_dum vref kick_b vref vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
+xp_kick_dum vref kick vref drive sg13_hv_pmos w=1u l=0.4u ng=1
 
 * bus reference, a mirror of its own from gate, 2.5 uA into 600 kohm
 xr_deg_bus vdda ndeg_bus vssa rppd w=1u l=620u
