@@ -1,4 +1,5 @@
 satin_bias wake from sleep with loaded vbp, vref and vref_bus
+.include ../cells/satin_level_shifter.spice
 .include ../cells/satin_bias.spice
 
 * supplies
@@ -6,6 +7,8 @@ vsupply vsup 0 {vdd}
 rsupply vsup vdda 1
 vrail rail 0 3.3
 vrail_set rail_set 0 3.3
+vddl_source vddl_s 0 {vddl}
+rddl vddl_s vddl 1
 
 * iref source on its own rail, gate held by a bench diode
 xiref_set gset gset rail_set rail_set sg13_hv_pmos w=5u l=10u
@@ -13,14 +16,20 @@ iiref_set gset 0 10u
 xiref iref gset rail rail sg13_hv_pmos w=5u l=10u
 
 * controls, wake at 1 us with kick for 2 us
-vsleep sleep_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vsleep_b sleep_b_src 0 pwl(0 0 1u 0 1.001u {vdd})
-vkick kick_src 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
-vkick_b kick_b_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 3u 0 3.001u {vdd})
-rsleep sleep_src sleep 1k
-rsleep_b sleep_b_src sleep_b 1k
-rkick kick_src kick 1k
-rkick_b kick_b_src kick_b 1k
+* they pass through the kit's buffer and the level shifters, as in the channel, because the kick
+* dummies are sized for the shifters' edges and skew, which ideal sources through 1 kohm do not have
+va_sleep a_sleep 0 pwl(0 {vddl} 1u {vddl} 1.001u 0)
+va_kick a_kick 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
+xb_sleep sleep_l a_sleep vddl 0 sg13g2_buf_1
+xb_kick kick_l a_kick vddl 0 sg13g2_buf_1
+cw_sleep_l sleep_l 0 20f
+cw_kick_l kick_l 0 20f
+xls_sleep sleep_l sleep sleep_b vddl vdda 0 satin_level_shifter
+xls_kick kick_l kick kick_b vddl vdda 0 satin_level_shifter
+cw_sleep sleep 0 10f
+cw_sleep_b sleep_b 0 10f
+cw_kick kick 0 10f
+cw_kick_b kick_b 0 10f
 
 xdut iref vref vref_bus vbp sleep sleep_b kick kick_b vdda 0 satin_bias
 
@@ -45,17 +54,18 @@ cbus bus 0 0.14p
 rpull bus pull 1meg
 vpull pull 0 0.8
 
-.options method=gear reltol=1e-5
-.csparam vdd_value = {vdd}
+* gmin stepping ends at 1e-15, the floor the kit's models carry themselves, because from the default
+* 1e-12 the last step to none failed for the awake operating point at fs_hot
+.options method=gear reltol=1e-5 gmin=1e-15
+.csparam vddl_value = {vddl}
 .control
 set num_threads=1
 save v(vref) v(vref_bus) v(bus) i(vsupply) i(vrail) i(vtail) i(vbuf1) i(vbuf2)
 
 * settled state: the awake operating point, since the gate filter of the vref mirror
 * holds for milliseconds and five of its time constants are too long to simulate
-let rail = vdd_value
-alter @vsleep[pwl] = [ 0 0 1 0 ]
-alter @vsleep_b[pwl] = [ 0 $&rail 1 $&rail ]
+let logic = vddl_value
+alter @va_sleep[pwl] = [ 0 0 1 0 ]
 set vref_end = -1
 set tail_end = 0
 set buf1_end = 0
@@ -69,8 +79,7 @@ let value = i(vbuf1)
 set buf1_end = "$&value"
 let value = i(vbuf2)
 set buf2_end = "$&value"
-alter @vsleep[pwl] = [ 0 $&rail 1u $&rail 1.001u 0 ]
-alter @vsleep_b[pwl] = [ 0 0 1u 0 1.001u $&rail ]
+alter @va_sleep[pwl] = [ 0 $&logic 1e-6 $&logic 1.001e-6 0 ]
 
 tran 2n 21u 0 20n
 let ok = 1

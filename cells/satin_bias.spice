@@ -77,7 +77,7 @@ xn_off_fol_tail nfol sleep vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 * follower load, keeps the loop stable when the filter is not bypassed
 xc_drive drive vssa cap_cmim w=18u l=18u
 
-* noise filter, about 20 kHz with the integrator reference load
+* noise filter, about 30 kHz with the integrator reference load
 xr_filt drive vref vssa rppd w=1u l=2450u
 xc_filt vref vssa cap_cmim w=63u l=63u
 
@@ -86,10 +86,12 @@ xc_filt vref vssa cap_cmim w=63u l=63u
 * its junctions do not couple vref to vdda
 xn_kick drive kick vref vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xp_kick drive kick_b vref drive sg13_hv_pmos w=2u l=0.4u ng=1
-* half-size dummies take back the channel charge that the opening switch leaves on vref
-* the nmos dummy is small because its channel, on while kick is low, couples vref to kick_b at vdda
-xn_kick_dum vref kick_b vref vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
-xp_kick_dum vref kick vref drive sg13_hv_pmos w=1u l=0.4u ng=1
+* dummies take back the channel charge that the opening switch leaves on vref
+* both are under half size, because with the level shifters' edges drive, the low-impedance side,
+* takes more than half of it; half-size dummies left vref 26 to 48 uV high at 3.3 and 3.6 V
+* the small nmos dummy also couples little of vref to kick_b, which sits at vdda
+xn_kick_dum vref kick_b vref vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
+xp_kick_dum vref kick vref drive sg13_hv_pmos w=0.8u l=0.4u ng=1
 
 * bus reference, a mirror of its own from gate, 2.5 uA into 600 kohm
 xr_deg_bus vdda ndeg_bus vssa rppd w=1u l=620u

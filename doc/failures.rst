@@ -160,10 +160,13 @@ Asleep operating point of supply_step
   With the follower-loop reference, the asleep operating point of supply_step failed at ss_cold (gmin and source stepping, then the transient operating point, extracted integrator and storage bank). supply_step now sets gmin equal to 1/rshunt, as wake and droop do, and converges at every corner.
 
 Reference kick bypass on the rail
-  The kick bypass of the vref filter had its PMOS switch and PMOS dummy in wells on vdda, and an NMOS dummy whose channel, on while kick is low, lies under kick_b at vdda. Above the filter corner they coupled vref to vdda by 0.65 mV/V (ac analysis of satin_bias alone, tt), so the falling 100 mV step moved vref by about 100 uV, and the 3.8 us filter carried most of that into the sample of the next frame (supply_step, tt, traces of vref). The PMOS switch and its dummy now sit in a well of their own on drive, and the NMOS switch and its dummy are halved, which gives 0.32 mV/V. supply_step went from 0.208 to 0.144 fC at tt, from 0.326 to 0.284 fC at ss_cold and from 0.319 to 0.253 fC at fs_hot (extracted integrator and storage bank). A PMOS switch alone in the drive well left vref 110 uV short 1 us after the kick at fs_hot, where the slow PMOS is weak and its dummy took back more charge than the switch left (bias_wake, schematic).
+  The kick bypass of the vref filter had its PMOS switch and PMOS dummy in wells on vdda, and an NMOS dummy whose channel, on while kick is low, lies under kick_b at vdda. Above the filter corner they coupled vref to vdda by 0.65 mV/V (ac analysis of satin_bias alone, tt), so the falling 100 mV step moved vref by about 100 uV, and the 3.8 us filter carried most of that into the sample of the next frame (supply_step, tt, traces of vref). The PMOS switch and its dummy now sit in a well of their own on drive, the NMOS switch is halved, and its dummy is 0.3 um wide (see Kick dummies and the bench edges), which gives 0.26 mV/V. supply_step went from 0.208 to 0.140 fC at tt and from 0.326 to 0.271 fC at ss_cold (extracted integrator and storage bank). A PMOS switch alone in the drive well left vref 110 uV short 1 us after the kick at fs_hot, where the slow PMOS is weak and its dummy took back more charge than the switch left (bias_wake, schematic).
+
+Kick dummies and the bench edges
+  With half-size dummies on the repaired kick bypass, vref stood 26 to 48 uV above drive 1 us after the kick at tt, ff_hot and sf_cold in the channel (wake deck cut at reset release, extracted integrator and storage bank), while bias_wake, whose kick came from ideal sources through 1 kohm, read -1 to -14 uV. The level shifters' edges and the skew between kick and kick_b let more of the switch's channel charge go to drive, the low-impedance side. Dummies of 0.3 um (NMOS) and 0.8 um (PMOS) leave -5 to 2 uV in the channel at four corners and -63 uV at fs_hot, where vref is also still 25 uV short of drive when the kick ends, but on the ideal edges they missed wake_startup at ff_hot (4.2 us, bias_wake, schematic). bias_wake now takes sleep and kick through sg13g2_buf_1 and satin_level_shifter as the channel does, and then settles in 2.0 us at every corner. With the shifters, its awake operating point at fs_hot failed from the default gmin, and gmin is now 1e-15.
 
 Shunt on the filtered gate in the settled run
-  The awake operating point that wake compares with holds the gate of the vref mirror 24 to 35 uV below the diode at the five corners (operating point of satin_bias alone with rshunt 1e13 and gmin 1e-13, under 0.4 uV without them), because the shunts on the internal nodes of the gate filter draw about 0.9 pA through its 30 Mohm. A channel awake for milliseconds has no such current, so the settled column comes out about 51 uV high, and pedestal_settle reads 0.248 fC at tt where an awake run at rshunt 1e16 gives 0.350 fC, and 0.240 fC at fs_hot where it gives 0.336 fC (wake, extracted integrator and storage bank). At ss_cold the awake operating point did not converge at rshunt 1e14, 1e15 or 1e16, so wake keeps 1e13 in both runs. Of the 0.350 fC at tt, 28 uV is vref at reset release, which still carries the charge that the kick bypass left 1 us before, and the rest enters during the read, when the bus and held node rise by 78 uV in the last 260 ns of the read 3 us after wake and by 9 uV in the settled run.
+  The awake operating point that wake compares with holds the gate of the vref mirror 24 to 35 uV below the diode at the five corners (operating point of satin_bias alone with rshunt 1e13 and gmin 1e-13, under 0.4 uV without them), because the shunts on the internal nodes of the gate filter draw about 0.9 pA through its 30 Mohm. A channel awake for milliseconds has no such current, so the settled column comes out about 51 uV high, and with half-size kick dummies pedestal_settle read 0.248 fC at tt where an awake run at rshunt 1e16 gave 0.350 fC, and 0.240 fC at fs_hot where it gave 0.336 fC (wake, extracted integrator and storage bank). With the final dummies the same comparison gives 0.290 fC at tt and 0.314 fC at fs_hot, against 0.188 and 0.218 fC at rshunt 1e13. At ss_cold the awake operating point did not converge at rshunt 1e14, 1e15 or 1e16, so wake keeps 1e13 in both runs. Of the 0.350 fC at tt, 28 uV was vref at reset release, which still carried the charge that the kick bypass left 1 us before, and the rest entered during the read, when the bus and held node rise by 78 uV in the last 260 ns of the read 3 us after wake and by 9 uV in the settled run.
 
 Reference from a follower loop
-  The third attempt at a filtered reference gives the vref mirror a gate of its own, filtered through 30 Mohm of rhigh and 10 pF to vdda from a low-impedance follower loop on the reference diode branch, with an NMOS kick bypass and a half-size dummy. The vref mirror is 20u/4u, degenerated by 40 kohm and biased by a wide-swing cascode, vraw carries 0.2 pF, and vref_bus comes from a mirror of its own on the same gate. With the kick bypass of the vref filter repaired (see Reference kick bypass on the rail), every corner meets supply_step at 0.144 to 0.284 fC, pedestal_settle at 0.048 to 0.248 fC, wake_startup at 2.0 us and noise at 1967 to 2166 e-, with a vref term of 491 to 531 e- against 700 (extracted integrator and storage bank, the other blocks schematic). The vref excursions after buffer enable, bus reset and disable are at most 4.7 uV, and the DC shifts per 100 mV of rail are 12 to 26 uV for vref and -9 to 8 uV for vref_bus, 34 uV together at most (supply_step). The shifts at the end of the frame after a step are larger, 56 to 74 uV down and 78 to 86 uV up for vref and 7 to 28 uV for vref_bus, against 50 uV together. They are not DC shifts. About 25 uV comes from the gate, which follows a rail step with a deficit of 0.11 per mille, through the junctions and overlaps of the kick switch and other parasitics to vssa, and then recovers through its 300 us filter (ac analysis of satin_bias alone, tt). Most of the rest is the vref filter, which holds for 3.8 us whatever the step and the reference switch put on vref. Lowering its resistor 2.5 times raised the noise of vref from 41.7 to 49.6 uV rms (satin_bias alone, tt, 70 C), and a larger filter capacitor was not tried, because satin_bias already carries about 12,700 um2 of cmim.
+  The third attempt at a filtered reference gives the vref mirror a gate of its own, filtered through 30 Mohm of rhigh and 10 pF to vdda from a low-impedance follower loop on the reference diode branch, with an NMOS kick bypass and a half-size dummy. The vref mirror is 20u/4u, degenerated by 40 kohm and biased by a wide-swing cascode, vraw carries 0.2 pF, and vref_bus comes from a mirror of its own on the same gate. With the kick bypass of the vref filter repaired (see Reference kick bypass on the rail), every corner meets supply_step at 0.140 to 0.271 fC, pedestal_settle at 0.091 to 0.242 fC, wake_startup at 2.0 us and noise at 1967 to 2166 e-, with a vref term of 491 to 531 e- against 700 (extracted integrator and storage bank, the other blocks schematic). The vref excursions after buffer enable, bus reset and disable are at most 5.0 uV, and the DC shifts per 100 mV of rail are 12 to 26 uV for vref and -9 to 8 uV for vref_bus, 34 uV together at most (supply_step). The shifts at the end of the frame after a step are larger, 45 to 69 uV down and 76 to 85 uV up for vref and 7 to 28 uV for vref_bus, against 50 uV together. They are not DC shifts. About 25 uV comes from the gate, which follows a rail step with a deficit of 0.11 per mille, through the junctions and overlaps of the kick switch and other parasitics to vssa, and then recovers through its 300 us filter (ac analysis of satin_bias alone, tt). Most of the rest is the vref filter, which holds for 3.8 us whatever the step and the reference switch put on vref. Lowering its resistor 2.5 times raised the noise of vref from 41.7 to 49.6 uV rms (satin_bias alone, tt, 70 C), and a larger filter capacitor was not tried, because satin_bias already carries about 12,700 um2 of cmim.
