@@ -67,8 +67,10 @@ xc_raw vraw vssa cap_cmim w=12u l=12u
 
 * follower from vraw, drives the filter and charges it during kick
 xp_tail_fol nfol vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
-xp_in_fol nfol_l vraw nfol nfol sg13_hv_pmos w=80u l=0.5u ng=8
-xp_fb_fol drive drive nfol nfol sg13_hv_pmos w=80u l=0.5u ng=8
+* pair wells on vdda, because asleep nfol is grounded, and a well on nfol then forward-biased drive
+* and held vref near 0.66 V, below the keeper
+xp_in_fol nfol_l vraw nfol vdda sg13_hv_pmos w=80u l=0.5u ng=8
+xp_fb_fol drive drive nfol vdda sg13_hv_pmos w=80u l=0.5u ng=8
 xn_ld_fol nfol_l nfol_l vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 xn_ld_fol_out drive nfol_l vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 * asleep the tail and load gates are grounded, so that neither the pair nor the output device drains the keeper
