@@ -73,6 +73,10 @@ isignal 0 in pwl(0 0 3.99u 0 3.991u 0.35u 21.55u 0.35u 21.551u 0)
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
+* the column starts at 0 V, as after sleep: asleep the disabled buffer leaves out between off devices,
+* and from an unset start the asleep operating point failed
+.ic v(out)=0
+
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
 * reltol 1e-5, because the asleep operating point does not converge at 1e-4
 * gmin equals 1/rshunt, so that gmin stepping ends at the shunt instead of jumping down to it
