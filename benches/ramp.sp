@@ -46,8 +46,10 @@ isignal 0 in pwl(0 0 36.5266u 0 36.5366u 0.1u 38.7266u 0.1u 38.7366u 0 38.7466u 
 .control
 set num_threads=1
 save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
-* the run stops 10 ns after the last read
-tran 1n 91.72u 0 50n
+* the run stops 10 ns after the last read; steps of at most 10 ns, because in 50 ns steps the
+* transient crossed the buffer's slew after output_enable in two steps and then stopped at ss_cold
+* ('timestep too small')
+tran 1n 91.72u 0 10n
 
 * integration window of every frame
 * charge is the current times the window that each frame had, and a window more than 50 ns off

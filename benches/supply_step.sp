@@ -83,7 +83,8 @@ isignal 0 in pwl(0 0 4u 0 4.001u 0.5u 6.02u 0.5u 6.021u 0)
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
-.options method=gear rshunt=1e13 abstol=1e-11 reltol=1e-5
+* gmin equals 1/rshunt, so that gmin stepping ends at the shunt instead of jumping down to it
+.options method=gear rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
 
 .control
 set num_threads=1

@@ -73,6 +73,11 @@ isignal 0 in pwl(0 0 43.96u 0 43.961u 0.5u 45.98u 0.5u 45.981u 0)
 * gmin equals 1/rshunt, so that gmin stepping ends at the shunt instead of jumping down to it
 .options method=gear rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
 
+* ref is seeded near its asleep level: a seed only starts the operating point's iterations, and where
+* ref is driven the solution is the same; where the reference-side switch is open asleep, ref is held
+* by leakage alone and the fs_hot operating point does not converge from an unseeded start
+.nodeset v(xchannel.ref)=1.5
+
 .control
 set num_threads=1
 save out xchannel.xstorage.held1

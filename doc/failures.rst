@@ -155,3 +155,9 @@ Capacitor on the floating buffer output
 
 Held nodes moved by the sleep level of vref
   With the storage bank drawn, droop read 256 uV at ff with resistors wcs and capacitors bcs and 241 uV at fs_hot, and every held node moved down by nearly the same amount whatever its level (droop at the crossing ff_res_wcs_cap_bcs and at fs_hot, extracted integrator and storage bank, the other blocks schematic). The drift was not leakage. One extracted slot with its held node forced from 0.7 to 1.7 V at ff and 70 C leaks only 0.05 to 0.14 pA into the node, device by device. Asleep the keeper takes vref to its own level within the first 50 us of the hold, 0.22 V below the awake vref at that crossing and about 0.36 V below it at fs_hot, and in, bus, vhigh and the store and read PMOS gates follow. At ss with resistors bcs and capacitors wcs that level lies 0.13 V above vref, and the held nodes rose by 181 uV. The drawn bank coupled each held node to those nets by 0.99 fF of wiring, 0.29 fF of it to in, 0.21 fF to bus and 0.49 fF to vhigh and the gate tracks, where the in, bus and gate-driver strips crossed the held track and where the TopMetal1 riser to Cs passed over the tracks below the row. The bank alone, with in, bus and vref lowered by 0.22 V, moved its held nodes by -243 to -248 uV, and by -10 to -14 uV with the wiring capacitance taken out. The held-side devices of both rows now sit next to each other with the gate drivers outside them, held is drawn in two pieces that no strip crosses, and the in and bus strips step away from the held strips below the row. The Metal5 plane on vssa also covers the tracks below the row and lies under the TopMetal1 bar that joins the two held pieces. The coupling to the moving nets fell to 0.37 fF, the bank alone moves by -98 to -102 uV, and droop reads 102 uV at that crossing, 83 uV at the other passive crossing and 96 uV at fs_hot. The schematic is unchanged. The extraction puts as=2.3752p on one dummy of each slot, but the drawn diffusions measure as in the schematic, and even that area would add only 22 fA on the NMOS dummy or 70 fA on the PMOS dummy.
+
+Ramp across the buffer's slew
+  With the storage layout of the held-node fix, ramp and ramp_1us stopped at ss_cold with 'timestep too small' at vdda, 165 ns after output_enable of the first readout (25.18 us and 17.18 us), and gave no inl figure (CI run at commit 215fb2d, and ramp at ss_cold run by hand on its deck). The transient had crossed the buffer's slew of the column from 0.66 to 1.30 V in two steps of 37 and 50 ns, and Newton then failed from every step down to 6e-20 s. 1 nF of decoupling on each rail moved the stop by 0.3 ns and did not remove it, and a 20 ns step limit stopped the run at the wake instead. With steps of at most 10 ns both benches run through at ss_cold (inl 0.240 %, inl_1us 0.621 %, signoff sim at ss_cold, extracted integrator and storage bank), and ramp takes 7.1 min at tt with other runs beside it.
+
+Operating points of supply_step and of the planted reference-switch fault
+  supply_step's asleep operating point failed at ss_cold (gmin stepping, source stepping and the transient operating point), and gave no figure (CI run at commit 215fb2d). As in wake and droop (see Gmin stepping ends above the shunt), its gmin now equals 1/rshunt, and the run gives 57.0 fC at ss_cold, where the first cut's vref mirror cascode leaves saturation (signoff sim at ss_cold). power takes the same gmin, and reads 0.564 mW and 0.359 uA at tt as before. The wake of the planted reference-switch fault failed at fs_hot in the same way, with ref held by leakage alone; with ref seeded at 1.5 V by a nodeset, which starts the iterations only and leaves a driven ref where it was, the faulted wake converges and misses pedestal_settle by 32.8 fC at fs_hot (signoff sim on a patched copy at fs_hot).
