@@ -55,7 +55,14 @@ sim: build
 	signoff sim signoff/satin.toml $(BENCH) --corner tt
 
 test: build layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# the three configurations run side by side, so that the short drawn-block runs fill the cores that the
+# channel's last long runs leave idle; each log is printed whole once all have ended
+	@mkdir -p $(BUILD)/test
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		( signoff run $$config > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.rc ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat $(BUILD)/test/$$name.log; \
+		[ "$$(cat $(BUILD)/test/$$name.rc)" = 0 ] || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, two at a time
 CROSSINGS := ss_0c_3v0 ss_0c_3v6 ff_70c_3v0 ss_res_bcs_cap_wcs ff_res_wcs_cap_bcs

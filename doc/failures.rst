@@ -200,3 +200,6 @@ Ramp across the buffer's slew
 
 Operating points of supply_step and of the planted reference-switch fault
   supply_step's asleep operating point failed at ss_cold (gmin stepping, source stepping and the transient operating point), and gave no figure (CI run at commit 215fb2d). As in wake and droop (see Gmin stepping ends above the shunt), its gmin now equals 1/rshunt, and the run gives 57.0 fC at ss_cold, where the first cut's vref mirror cascode leaves saturation (signoff sim at ss_cold). power takes the same gmin, and reads 0.564 mW and 0.359 uA at tt as before. The wake of the planted reference-switch fault failed at fs_hot in the same way, with ref held by leakage alone; with ref seeded at 1.5 V by a nodeset, which starts the iterations only and leaves a driven ref where it was, the faulted wake converges and misses pedestal_settle by 32.8 fC at fs_hot (signoff sim on a patched copy at fs_hot).
+
+Bus reset of bias_wake through a level shifter
+  bias_wake stopped with 'timestep too small' at 3.6 us at ff, 70 C and 3.0 V, at a bus-reset edge, with trouble at the branch of the bench's ideal reset_b source (make crossings, schematic satin_bias). Driving the bus switches through the kit's buffer and a level shifter, as in the channel, let that crossing run through, but the shifter's edges on the bench's 1 ohm rail then moved the vbp consumers' currents outside their 1e-3 band at every reset, so settle_us gave no value at any corner, and the run stopped at 2.04 us at ss_cold and ff_hot (bias_wake, every corner, schematic). The bench keeps its ideal reset sources, and the crossing stays open.
