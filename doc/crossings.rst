@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings`. buffer_loop, buffer_settle and bias_wake ran on the schematic at commit 571fb57. level_shifter and integrator_loop ran again at commit 188ca36 with the drawn integrator and storage bank extracted, and droop at commit 215fb2d with the repaired storage layout, extracted (the other blocks schematic in both). The corners are defined in signoff/crossings/satin_crossings.toml.
+Each block's shortest bench was run once at the crossings of the specification's ranges that the locked corners leave out, by `make crossings`. buffer_loop, buffer_settle and bias_wake ran on the schematic at commit bc7e0fc, with the lower-noise column buffer and the follower-loop reference. level_shifter and integrator_loop ran again at commit 188ca36 with the drawn integrator and storage bank extracted, and droop at commit 780e524 with the repaired storage layout and the follower-loop reference, extracted (the other blocks schematic in both); at commit 215fb2d, with the first cut's satin_bias, droop had read 19, 49, 59, 83 and 102 uV. The corners are defined in signoff/crossings/satin_crossings.toml.
 
 .. list-table::
    :header-rows: 1
@@ -40,29 +40,29 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 68.7
      - 68.4
      - 66.0
-   * - buffer_loop (phase margin, deg, at least 60)
-     - 72.1
-     - 72.1
-     - 71.3
-     - 72.3
-     - 71.0
-   * - buffer_settle (settling error, uV, at most 50)
-     - 0.1
-     - 0
-     - 0.5
-     - 2.8
-     - 0
-   * - bias_wake (settle time, us, at most 2.5)
+   * - buffer_loop (phase margin, deg, at least 60), bc7e0fc
+     - 73.2
+     - 73.3
+     - 71.8
+     - 72.8
+     - 72.4
+   * - buffer_settle (settling error, uV, at most 50), bc7e0fc
+     - 11
+     - 8
+     - 21
+     - 10
+     - 13
+   * - bias_wake (settle time, us, at most 2.5), bc7e0fc
      - 2.00
      - 2.00
-     - 1.17
-     - 2.23
      - no value
-   * - droop at 70 C (uV, at most 250), 215fb2d, extracted
-     - 19
-     - 49
-     - 59
-     - 83
-     - 102
+     - 2.00
+     - 2.00
+   * - droop at 70 C (uV, at most 250), 780e524, extracted
+     - 14
+     - 45
+     - 63
+     - 80
+     - 106
 
-With the storage bank first drawn (commit 188ca36, extracted), droop read 256 uV at ff with resistors wcs and capacitors bcs, because the wiring coupled the held nodes to nets that move when vref falls to the keeper's level asleep (doc/failures.rst, Held nodes moved by the sleep level of vref); the repaired layout gives the figures above. Every block worked at every crossing but one. bias_wake at ff with resistors wcs and capacitors bcs stopped with 'timestep too small' at 19.2 us, after the figure's settling window but before the bench's last measure, so it gave no value. It stands in signoff/pending. At ss with resistors bcs vref sits at 1.347 V, at the low end of its 1.35 to 1.65 V window.
+With the storage bank first drawn (commit 188ca36, extracted), droop read 256 uV at ff with resistors wcs and capacitors bcs, because the wiring coupled the held nodes to nets that move when vref falls to the keeper's level asleep (doc/failures.rst, Held nodes moved by the sleep level of vref); the repaired layout gives the figures above. Every block worked at every crossing but one. bias_wake at ff, 70 C and 3.0 V stopped with 'timestep too small' at 3.6 us, at a bus-reset edge of the bench's ideal reset sources, so it gave no value (doc/failures.rst, Bus reset of bias_wake through a level shifter). It stands in signoff/pending. With the first cut's satin_bias (commit 571fb57) the same bench had settled there in 1.17 us and stopped instead at ff with resistors wcs and capacitors bcs, at 19.2 us. At ss with resistors bcs vref sits at 1.3485 V (bias_wake, bc7e0fc), 1.5 mV under the low end of its 1.35 to 1.65 V window.

@@ -13,36 +13,37 @@ satin-frame is an eight-frame integrating X-ray pixel channel on IHP SG13G2. A d
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 215fb2d on 23 December 2026 (12:33 to 13:00 UTC, about 27 min on 8 cores). The integrator and the storage bank are simulated from their extracted layouts, the bias, buffer and level shifters from their schematics. The run ended in SIGNOFF FAIL: ramp stopped at ss_cold, and the planted reference-switch fault was not caught because its wake at fs_hot did not converge. The configurations satin_integrator and satin_storage were not reached in that run; their last runs (signoff run by hand, 23 December 2026) gave SIGNOFF PASS.
+Figures from `.ci/run` on a clean clone at commit 780e524 on 23 December 2026 (17:15 to 17:59 UTC, 2621 s on 8 cores, over the 30 min that CI should take; see signoff/pending, ci_wall_time). The integrator and the storage bank are simulated from their extracted layouts, the bias, buffer and level shifters from their schematics. satin ended SIGNOFF OPEN, with everything that failed on the pending list, and satin_integrator and satin_storage each ended SIGNOFF PASS (DRC, LVS, their own row and, for the integrator, the planted missing via). The planted reference-switch fault was caught by pedestal_settle at every corner (5.7 to 65.2 fC).
 
-| Row | Limit | Worst figure | Corner | View | Status |
-|---|---|---|---|---|---|
-| function_typical | at least 8 frames | 8 frames | tt | extracted integrator and storage | met |
-| function | at least 8 frames | 8 frames | all five | extracted integrator and storage | met |
-| pedestal_settle | at most 0.36 fC | 0.232 fC | ss_cold | extracted integrator and storage | met |
-| pedestal_settle_mismatch | at most 0.36 fC | 0.016 fC | tt, 8 samples | extracted integrator and storage | met |
-| supply_step | at most 0.36 fC | 1.20 fC (no value at ss_cold) | fs_hot | extracted integrator and storage | unmet, pending |
-| supply_step_mismatch | at most 0.36 fC | 1.163 fC | tt, 8 samples | extracted integrator and storage | unmet, pending |
-| inl | at most 0.5 % | 0.395 % (no value at ss_cold) | fs_hot | extracted integrator and storage | no value at ss_cold, pending |
-| noise | at most 2200 e- | 3577 e- (vref term 2479 e- at tt) | fs_hot, 70 C | extracted integrator and storage | unmet, pending |
-| droop | at most 250 uV | 96 uV | fs_hot, 70 C | extracted integrator and storage | met |
-| active_power | at most 0.66 mW | 0.564 mW | tt | extracted integrator and storage | met |
-| sleep_current | at most 1 uA | 0.359 uA | tt | extracted integrator and storage | met |
-| integrator_stability | at least 60 deg | 65.9 deg | ff_hot | extracted integrator and storage | met |
-| buffer_stability | at least 60 deg | 69.3 deg | ff_hot | schematic | met |
-| wake_startup | at most 2.5 us | 2.00 us | ff_hot | schematic | met |
-| level_shifter_skew | at most 10 ns | 0.22 ns | fs_hot | schematic | met |
-| read_settle | at most 50 uV | 5.1 uV | fs_hot | schematic | met |
-| inl_1us (stretch) | at most 0.5 % | 0.98 % (no value at ss_cold) | fs_hot | extracted integrator and storage | unmet |
-| gain_mismatch (stretch) | sigma at most 0.1 % | 0.0034 % | tt, 8 samples | extracted integrator and storage | met |
+| Row | Limit | Worst figure | Corner | View | Run | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at least 8 frames | 8 frames | tt | extracted integrator and storage | CI at 780e524 | met |
+| function | at least 8 frames | 8 frames | all five | extracted integrator and storage | CI at 780e524 | met |
+| pedestal_settle | at most 0.36 fC | 0.220 fC | fs_hot | extracted integrator and storage | CI at 780e524 | met |
+| pedestal_settle_mismatch | at most 0.36 fC | 0.095 fC | tt, 8 samples | extracted integrator and storage | CI at 780e524 | met |
+| supply_step | at most 0.36 fC | 0.455 fC (0.419 at best, ss_cold) | tt | extracted integrator and storage | CI at 780e524 | unmet, pending |
+| supply_step_mismatch | at most 0.36 fC | 0.475 fC | tt, 8 samples | extracted integrator and storage | CI at 780e524 | unmet, pending |
+| inl | at most 0.5 % | 0.398 % | fs_hot | extracted integrator and storage | CI at 780e524 | met |
+| noise | at most 2200 e- | 1733 e- | fs_hot, 70 C | extracted integrator and storage | CI at 780e524 | met |
+| droop | at most 250 uV | 98 uV | fs_hot, 70 C | extracted integrator and storage | CI at 780e524 | met |
+| active_power | at most 0.66 mW | 0.634 mW | tt | extracted integrator and storage | CI at 780e524 | met |
+| sleep_current | at most 1 uA | 0.411 uA | tt | extracted integrator and storage | CI at 780e524 | met |
+| integrator_stability | at least 60 deg | 65.9 deg | ff_hot | extracted integrator and storage | CI at 780e524 | met |
+| buffer_stability | at least 60 deg | 70.8 deg | ff_hot | schematic | CI at 780e524 | met |
+| wake_startup | at most 2.5 us | 2.00 us | ss_cold | schematic | CI at 780e524 | met |
+| level_shifter_skew | at most 10 ns | 0.22 ns | fs_hot | schematic | CI at 780e524 | met |
+| read_settle | at most 50 uV | 14.8 uV | fs_hot | schematic | CI at 780e524 | met |
+| inl_1us (stretch) | at most 0.5 % | 0.99 % | fs_hot | extracted integrator and storage | CI at 780e524 | unmet |
+| gain_mismatch (stretch) | sigma at most 0.1 % | 0.0047 % | tt, 8 samples | extracted integrator and storage | CI at 780e524 | met |
 
-The schematic figure of noise, with no block drawn, was 2783 to 3548 e- (CI run at commit 571fb57). The largest noise term is vref, the flicker noise of the first cut's satin_bias. The model and the sequencer's own bench, reset test and flow are not built yet and stand in signoff/pending.
+The largest noise term is the integrating term, the OTA and store path to the held node with kT/Cs (987 e- at fs_hot), with the reading term next (959 e-); vref is 490 to 530 e- over the corners (noise, CI at 780e524). With every block from its schematic, noise reads 1587 to 1644 e- at tt, ss_cold, ff_hot and sf_cold, and at fs_hot the schematic run's operating point failed and gave no value (signoff sim noise --schematic at commit 780e524). supply_step misses at every corner because the filters of the vref mirror gate and of vref carry a rail step into the next frame (doc/failures.rst, Reference from a follower loop). active_power is the channel while it integrates, with the column buffer disabled; while the buffer reads, the channel draws 1.15 mW (doc/signal_path.rst). The model and the sequencer's own bench, reset test and flow are not built yet and stand in signoff/pending.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | runs the exposure bench at tt and prints the eight frames |
-| `make test` | runs what CI runs: `signoff run` on every configuration in signoff/ |
+| `make test` | runs what CI runs: `signoff run` on every configuration in signoff/, side by side |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
 
 The project needs `signoff`, the sign-off command of this workplace, with ngspice, Icarus Verilog and the IHP SG13G2 PDK. Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in signoff/pending, which CI prints.
