@@ -163,10 +163,17 @@ alter @va_sleep[pwl] = [ 0 0 1 0 ]
 destroy all
 save all
 tran 1n 20n 0 5n
-let margin = 1e3*(@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vds]-@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vdss])
-let vref_awake = v(xchannel.vref)
-if vref_awake > 1 and vref_awake < 2
-  echo "vref_cascode_vds_minus_vdsat_mv = $&margin"
+let time_end = time[length(time) - 1]
+let vref_awake = v(xchannel.vref)[length(time) - 1]
+if time_end < 19.9n
+  echo "power: the awake run stopped at $&time_end s, no cascode headroom"
+else
+  if vref_awake > 1 and vref_awake < 2
+    let margin = 1e3*(@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vds]-@n.xchannel.xbias.xp_cas_ref.nsg13_hv_pmos[vdss])
+    echo "vref_cascode_vds_minus_vdsat_mv = $&margin"
+  else
+    echo "power: vref is $&vref_awake V awake, outside 1 to 2 V, no cascode headroom"
+  end
 end
 .endc
 .end

@@ -65,7 +65,7 @@ The plan was reviewed by reading and hand calculation before design, and again l
    * - R2. At ss_cold with the rail stepped to 2.9 V the stacked-diode cascode bias put the vref mirror's cascode in triode, and vref followed vdda (51 fC)
      - high
      - a wide-swing cascode bias for the vref mirror; with the follower pair's wells on vdda the follower tail still leaves saturation at ss_cold with the rail at 2.9 V (doc/failures.rst, Follower wells asleep)
-     - noise and power print vref_cascode_vds_minus_vdsat_mv, 235 to 1260 mV over the corners (noise, CI run at commit 780e524); supply_step at ss_cold reads 0.419 fC where the first cut read 51 fC, still above 0.36 and open in signoff/pending
+     - noise and power print vref_cascode_vds_minus_vdsat_mv, 235 to 1260 mV over the corners (noise, CI run at commit 780e524, extracted integrator and storage bank); supply_step at ss_cold reads 0.419 fC where the first cut read 51 fC, still above 0.36 and open in signoff/pending
    * - R3. ramp_1us had neither the early-charge record nor the dark frame after full ones
      - medium
      - ramp_1us carries the same records as ramp
@@ -73,11 +73,11 @@ The plan was reviewed by reading and hand calculation before design, and again l
    * - R4. A gate filter slow enough to stop the reference's flicker noise holds for milliseconds whatever error the kick leaves, and wake and bias_wake compared with a moment 40 us and 20 us after wake
      - high
      - the slow gate filter of the vref mirror is driven from a low-impedance follower loop, with an NMOS kick bypass and a half-size dummy; wake and bias_wake compare with the awake operating point, the settled state of a channel awake for longer than five time constants of the filter
-     - wake (pedestal_settle 0.013 to 0.220 fC against the awake operating point) and bias_wake (settle_us 2.00 us at every corner), CI run at commit 780e524; the settled run's shunts hold the filtered gate 24 to 35 uV low, open in signoff/pending (wake_settled_shunt)
+     - wake (pedestal_settle 0.013 to 0.220 fC against the awake operating point) and bias_wake (settle_us 2.00 us at every corner), CI run at commit 780e524, wake with the integrator and storage bank extracted and bias_wake on the schematic of satin_bias; the settled run's shunts hold the filtered gate 24 to 35 uV low, open in signoff/pending (wake_settled_shunt)
    * - R5. The frame after a rail step resets and reads wholly at the new rail, so its DC shifts add
      - high
      - a budget per 100 mV of rail: vref and vref_bus 50 uV, OTA 40 uV, buffer 50 uV, store switch and input match 50 uV; at the end of the frame after a step vref still moves by -20 to -70 and 127 to 149 uV, because its filters carry the step into that frame
-     - supply_step, which prints the shifts of vref, vref_bus and the column after each step (CI run at commit 780e524); open in signoff/pending (reference_budgets, supply_step)
+     - supply_step, which prints the shifts of vref, vref_bus and the column after each step (CI run at commit 780e524, extracted integrator and storage bank); open in signoff/pending (reference_budgets, supply_step)
    * - R6. An NMOS-only held-side switch has about 0.07 V of overdrive at a 1.65 V dark level with the rail at 2.9 V, and without held-side dummies its channel charge follows vdda
      - high
      - the switches stay complementary with half-size dummies on the held side; held-side PMOS gates turn off at vhigh, about 0.5 V above vref, which removes their gate-induced drain leakage

@@ -178,7 +178,7 @@ Reference excursion window
   In supply_step, reset closes 20 ns before each buffer enable, so the excursion after enable read 69 uV at tt while the buffer itself moved vref by about 2 uV (supply_step, tt, traces of vref and ref, extracted integrator and storage bank). Closing the reference switch shares the held charge of ref with vref, and the vref filter carries that for microseconds. The excursions are now taken in a readout of their own from the awake operating point, with the integrator held in reset as during a readout.
 
 Asleep operating point of supply_step
-  With the follower-loop reference, the asleep operating point of supply_step failed at ss_cold (gmin and source stepping, then the transient operating point, extracted integrator and storage bank). supply_step now sets gmin equal to 1/rshunt, as wake and droop do, and converges at every corner.
+  With the follower-loop reference, the asleep operating point of supply_step failed at ss_cold (gmin and source stepping, then the transient operating point, extracted integrator and storage bank). supply_step now sets gmin equal to 1/rshunt, as wake and droop do, and converges at ss_cold; at ff_hot and in two mismatch samples it still failed (see Floating column in power and supply_step).
 
 Reference kick bypass on the rail
   The kick bypass of the vref filter had its PMOS switch and PMOS dummy in wells on vdda, and an NMOS dummy whose channel, on while kick is low, lies under kick_b at vdda. Above the filter corner they coupled vref to vdda by 0.65 mV/V (ac analysis of satin_bias alone, tt), so the falling 100 mV step moved vref by about 100 uV, and the 3.8 us filter carried most of that into the sample of the next frame (supply_step, tt, traces of vref). The PMOS switch and its dummy now sit in a well of their own on drive, the NMOS switch is halved, and its dummy is 0.3 um wide (see Kick dummies and the bench edges), which gives 0.26 mV/V. supply_step went from 0.208 to 0.140 fC at tt and from 0.326 to 0.271 fC at ss_cold (extracted integrator and storage bank). A PMOS switch alone in the drive well left vref 110 uV short 1 us after the kick at fs_hot, where the slow PMOS is weak and its dummy took back more charge than the switch left (bias_wake, schematic).
@@ -199,7 +199,10 @@ Ramp across the buffer's slew
   With the storage layout of the held-node fix, ramp and ramp_1us stopped at ss_cold with 'timestep too small' at vdda, 165 ns after output_enable of the first readout (25.18 us and 17.18 us), and gave no inl figure (CI run at commit 215fb2d, and ramp at ss_cold run by hand on its deck). The transient had crossed the buffer's slew of the column from 0.66 to 1.30 V in two steps of 37 and 50 ns, and Newton then failed from every step down to 6e-20 s. 1 nF of decoupling on each rail moved the stop by 0.3 ns and did not remove it, and a 20 ns step limit stopped the run at the wake instead. With steps of at most 10 ns both benches run through at ss_cold (inl 0.240 %, inl_1us 0.621 %, signoff sim at ss_cold, extracted integrator and storage bank), and ramp takes 7.1 min at tt with other runs beside it.
 
 Operating points of supply_step and of the planted reference-switch fault
-  supply_step's asleep operating point failed at ss_cold (gmin stepping, source stepping and the transient operating point), and gave no figure (CI run at commit 215fb2d). As in wake and droop (see Gmin stepping ends above the shunt), its gmin now equals 1/rshunt, and the run gives 57.0 fC at ss_cold, where the first cut's vref mirror cascode leaves saturation (signoff sim at ss_cold). power takes the same gmin, and reads 0.564 mW and 0.359 uA at tt as before. The wake of the planted reference-switch fault failed at fs_hot in the same way, with ref held by leakage alone; with ref seeded at 1.5 V by a nodeset, which starts the iterations only and leaves a driven ref where it was, the faulted wake converges and misses pedestal_settle by 32.8 fC at fs_hot (signoff sim on a patched copy at fs_hot).
+  supply_step's asleep operating point failed at ss_cold (gmin stepping, source stepping and the transient operating point), and gave no figure (CI run at commit 215fb2d). As in wake and droop (see Gmin stepping ends above the shunt), its gmin now equals 1/rshunt, and the run gives 57.0 fC at ss_cold, where the first cut's vref mirror cascode leaves saturation (signoff sim at ss_cold with the first cut's satin_bias, extracted integrator and storage bank). power takes the same gmin, and reads 0.564 mW and 0.359 uA at tt as before (signoff sim at tt with the first cut's satin_bias and satin_buffer, extracted integrator and storage bank). The wake of the planted reference-switch fault failed at fs_hot in the same way, with ref held by leakage alone; with ref seeded at 1.5 V by a nodeset, which starts the iterations only and leaves a driven ref where it was, the faulted wake converges and misses pedestal_settle by 32.8 fC at fs_hot (signoff sim on a patched copy at fs_hot).
 
 Bus reset of bias_wake through a level shifter
   bias_wake stopped with 'timestep too small' at 3.6 us at ff, 70 C and 3.0 V, at a bus-reset edge, with trouble at the branch of the bench's ideal reset_b source (make crossings, schematic satin_bias). Driving the bus switches through the kit's buffer and a level shifter, as in the channel, let that crossing run through, but the shifter's edges on the bench's 1 ohm rail then moved the vbp consumers' currents outside their 1e-3 band at every reset, so settle_us gave no value at any corner, and the run stopped at 2.04 us at ss_cold and ff_hot (bias_wake, every corner, schematic). The bench keeps its ideal reset sources, and the crossing stays open.
+
+Floating column in power and supply_step
+  With the buffer's 8 pF on out merged beside the follower-loop reference, the asleep operating point of power failed at tt, and that of supply_step at ff_hot and in mismatch samples 2 and 7 (gmin and source stepping, then the transient operating point; signoff sim of the whole satin configuration on the merged design at commit 97ca29f, extracted integrator and storage bank), so active_power, sleep_current and supply_step gave no value there. A disabled buffer leaves out between off devices, and gmin equal to 1/rshunt did not help power. As in wake, both benches now start the column at 0 V as an initial condition, and power reads 0.634 mW and 0.411 uA at tt and supply_step 0.430 fC at ff_hot (signoff sim at one corner each, extracted integrator and storage bank; the same figures in the CI run at commit 780e524).

@@ -36,7 +36,7 @@ Figures from `.ci/run` on a clean clone at commit 780e524 on 23 December 2026 (1
 | inl_1us (stretch) | at most 0.5 % | 0.99 % | fs_hot | extracted integrator and storage | CI at 780e524 | unmet |
 | gain_mismatch (stretch) | sigma at most 0.1 % | 0.0047 % | tt, 8 samples | extracted integrator and storage | CI at 780e524 | met |
 
-The largest noise term is the integrating term, the OTA and store path to the held node with kT/Cs (987 e- at fs_hot), with the reading term next (959 e-); vref is 490 to 530 e- over the corners (noise, CI at 780e524). With every block from its schematic, noise reads 1587 to 1644 e- at tt, ss_cold, ff_hot and sf_cold, and at fs_hot the schematic run's operating point failed and gave no value (signoff sim noise --schematic at commit 780e524). supply_step misses at every corner because the filters of the vref mirror gate and of vref carry a rail step into the next frame (doc/failures.rst, Reference from a follower loop). active_power is the channel while it integrates, with the column buffer disabled; while the buffer reads, the channel draws 1.15 mW (doc/signal_path.rst). The model and the sequencer's own bench, reset test and flow are not built yet and stand in signoff/pending.
+The largest noise term is the integrating term, the OTA and store path to the held node with kT/Cs (987 e- at fs_hot), with the reading term next (959 e-); vref is 490 to 530 e- over the corners (noise, CI at 780e524, extracted integrator and storage). With every block from its schematic, noise reads 1587 to 1644 e- at tt, ss_cold, ff_hot and sf_cold, and at fs_hot the schematic run's operating point failed and gave no value (signoff sim noise --schematic at commit 780e524). supply_step misses at every corner because the filters of the vref mirror gate and of vref carry a rail step into the next frame (doc/failures.rst, Reference from a follower loop). active_power is the channel while it integrates, with the column buffer disabled; while the buffer reads, the channel draws 1.15 mW (power deck run by hand at tt with output_enable held high, schematic, commit 42d1af2; doc/signal_path.rst). The model and the sequencer's own bench, reset test and flow are not built yet and stand in signoff/pending.
 
 ## Use
 
