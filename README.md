@@ -13,7 +13,7 @@ satin-frame is an eight-frame integrating X-ray pixel channel on IHP SG13G2. A d
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 780e524 on 23 December 2026 (17:15 to 17:59 UTC, 2621 s on 8 cores, over the 30 min that CI should take; see signoff/pending, ci_wall_time). The integrator and the storage bank are simulated from their extracted layouts, the bias, buffer and level shifters from their schematics. satin ended SIGNOFF OPEN, with everything that failed on the pending list, and satin_integrator and satin_storage each ended SIGNOFF PASS (DRC, LVS, their own two rows and, for the integrator, the planted missing via). The planted reference-switch fault was caught by pedestal_settle at every corner (5.7 to 65.2 fC).
+Figures from `.ci/run` on a clean clone at commit 780e524 on 23 December 2026 (17:15 to 17:59 UTC, 2621 s on 8 cores, over the 30 min that CI should take; see signoff/pending, ci_wall_time). The run at commit 8052706 (18:30 to 19:17 UTC, 2793 s) gave the same figures and verdicts. The integrator and the storage bank are simulated from their extracted layouts, the bias, buffer and level shifters from their schematics. satin ended SIGNOFF OPEN, with everything that failed on the pending list, and satin_integrator and satin_storage each ended SIGNOFF PASS (DRC, LVS, their own two rows and, for the integrator, the planted missing via). The planted reference-switch fault was caught by pedestal_settle at every corner (5.7 to 65.2 fC).
 
 | Row | Limit | Worst figure | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
