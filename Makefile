@@ -54,6 +54,11 @@ layout_plots: layout
 sim: build
 	signoff sim signoff/satin.toml $(BENCH) --corner tt
 
+# the sequencer's own testbench and reset test, as signoff runs them
+.PHONY: sequencer
+sequencer:
+	sh tb/run
+
 test: build layout
 # the three configurations run side by side, so that the short drawn-block runs fill the cores that the
 # channel's last long runs leave idle; each log is printed whole once all have ended
