@@ -2,7 +2,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout layout_plots sim test crossings clean
+.PHONY: all build layout layout_plots sim flow test crossings clean
 
 all: build
 	signoff sim signoff/satin.toml exposure --corner tt
@@ -53,6 +53,10 @@ layout_plots: layout
 
 sim: build
 	signoff sim signoff/satin.toml $(BENCH) --corner tt
+
+# sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run
 
 test: build layout
 # the three configurations run side by side, so that the short drawn-block runs fill the cores that the
