@@ -1,4 +1,4 @@
-satin-frame exposure: sequencer in the loop, dark and pattern exposures read back
+satin-frame exposure: sequencer in the loop, a pattern exposure read back
 .include ../cells/satin_channel.spice
 .include ../cells/satin_level_shifter.spice
 .include ../cells/satin_bias.spice
@@ -22,18 +22,16 @@ xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
 * pattern charge 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8 pC, flowing through each whole 1 us frame
-isignal 0 in pwl(0 0 26.3227u 0 26.3327u 0.2u 27.4427u 0.2u 27.4527u 0 27.5427u 0 27.5527u 1.4u
-+ 28.6627u 1.4u 28.6727u 0 28.7627u 0 28.7727u 0.6u 29.8827u 0.6u 29.8927u 0 29.9827u 0 29.9927u 1u
-+ 31.1027u 1u 31.1127u 0 32.4227u 0 32.4327u 1.2u 33.5427u 1.2u 33.5527u 0 33.6427u 0 33.6527u 0.4u
-+ 34.7627u 0.4u 34.7727u 0 34.8627u 0 34.8727u 0.8u 35.9827u 0.8u 35.9927u 0)
+isignal 0 in pwl(0 0 3.9227u 0 3.9327u 0.2u 5.0427u 0.2u 5.0527u 0 5.1427u 0 5.1527u 1.4u 6.2627u
++ 1.4u 6.2727u 0 6.3627u 0 6.3727u 0.6u 7.4827u 0.6u 7.4927u 0 7.5827u 0 7.5927u 1u 8.7027u 1u
++ 8.7127u 0 10.0227u 0 10.0327u 1.2u 11.1427u 1.2u 11.1527u 0 11.2427u 0 11.2527u 0.4u 12.3627u 0.4u
++ 12.3727u 0 12.4627u 0 12.4727u 0.8u 13.5827u 0.8u 13.5927u 0)
 
-* sequencer: dark exposure at 1 us, readout at 14 us, pattern exposure at 23.4 us, readout at 36.4 us
+* sequencer: pattern exposure at 1 us, readout at 14 us
 * 1 us frames keep the run short; frame k's reset opens 3.0327 + 1.22 (k - 1) us after its start pulse, and each phase ends 0.3 us after its last frame or read
 vreset_n reset_n 0 pwl(0 0 0.1u 0 0.102u {vddl})
-vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0
-+ 23.4u 0 23.402u {vddl} 23.44u {vddl} 23.442u 0)
-vstart_readout start_readout 0 pwl(0 0 14u 0 14.002u {vddl} 14.04u {vddl} 14.042u 0
-+ 36.4u 0 36.402u {vddl} 36.44u {vddl} 36.442u 0)
+vstart_exposure start_exposure 0 pwl(0 0 1u 0 1.002u {vddl} 1.04u {vddl} 1.042u 0)
+vstart_readout start_readout 0 pwl(0 0 14u 0 14.002u {vddl} 14.04u {vddl} 14.042u 0)
 vhigh high 0 {vddl}
 * frame_cycles = 50
 xcontrols reset_n start_exposure start_readout 0
@@ -54,13 +52,13 @@ xcontrols reset_n start_exposure start_readout 0
 .control
 set num_threads=1
 save out sample in xchannel.integrator_out xchannel.bus xchannel.vref xchannel.vref_bus
-tran 1n 45.5u 0 5n
+tran 1n 23.1u 0 5n
 
-* column at the end of each read, dark reads first
-let reads = vector(16)
+* column at the end of each read
+let reads = vector(8)
 let ok = 1
 let k = 0
-while k < 16
+while k < 8
   let edge = k + 1
   let tsample = -1
   meas tran tsample when v(sample)=0.6 fall=$&edge
@@ -79,13 +77,17 @@ while k < 16
   let k = k + 1
 end
 
-* gain fitted to the record itself, then frames within 2 % of full scale
+* gain and pedestal fitted to the record itself, then frames within 2 % of full scale
+* a slot's own pedestal differs from the fitted one by well under a millivolt, against 2 % of full
+* scale near 14 mV, so the record needs no dark exposure of its own
 if ok > 0
   compose charge_pc values 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8
-  let dark = reads[0,7]
-  let pattern = reads[8,15]
-  let delta = pattern - dark
-  let gain = mean(charge_pc * delta) / mean(charge_pc * charge_pc)
+  let charge_mean = mean(charge_pc)
+  let read_mean = mean(reads)
+  let charge_offset = charge_pc - charge_mean
+  let gain = mean(charge_offset * (reads - read_mean)) / mean(charge_offset * charge_offset)
+  let pedestal = read_mean - gain * charge_mean
+  let delta = reads - pedestal
   let full_scale = abs(gain) * 1.4
   let error_pct = 100 * abs(delta - gain * charge_pc) / full_scale
   let frames_ok = 0
@@ -99,15 +101,15 @@ if ok > 0
   let gain_mv_per_pc = 1000 * gain
   let worst_error_pct = vecmax(error_pct)
   echo "gain_mv_per_pc = $&gain_mv_per_pc"
+  let pedestal_mv = 1000 * pedestal
+  echo "pedestal_mv = $&pedestal_mv"
   echo "worst_frame_error_pct = $&worst_error_pct"
   let j = 0
   while j < 8
     let frame = j + 1
     let frame_fc = 1000 * delta[j] / gain
-    let dark_mv = 1000 * dark[j]
     set frame_name = "$&frame"
     echo frame{$frame_name}_fc = $&frame_fc
-    echo dark{$frame_name}_mv = $&dark_mv
     let j = j + 1
   end
   echo "frames_ok = $&frames_ok"

@@ -38,7 +38,9 @@ isignal 0 in pwl(0 0 34.3066u 0 34.3166u 0.5u 36.5066u 0.5u 36.5166u 0 36.5266u 
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
 * reltol 1e-4, because at 1e-3 newton stopped at one edge in one mismatch sample, a different one each time the design moved
-.options method=gear rshunt=1e12 xtrtol=7 reltol=1e-4
+* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* took 200 to 700 time points; reltol still bounds each point's solution
+.options method=gear rshunt=1e12 xtrtol=7 trtol=50 reltol=1e-4
 
 .control
 set num_threads=1

@@ -41,15 +41,17 @@ isignal 0 in pwl(0 0 36.5266u 0 36.5366u 0.1u 38.7266u 0.1u 38.7366u 0 38.7466u 
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-.options method=gear rshunt=1e12 xtrtol=7
+* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* took 200 to 700 time points; reltol still bounds each point's solution
+.options method=gear rshunt=1e12 xtrtol=7 trtol=50 reltol=1e-4
 
 .control
 set num_threads=1
 save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
-* the run stops 10 ns after the last read; steps of at most 10 ns, because in 50 ns steps the
-* transient crossed the buffer's slew after output_enable in two steps and then stopped at ss_cold
-* ('timestep too small')
-tran 1n 91.72u 0 10n
+* the run stops 10 ns after the last read
+* reltol 1e-4, because at 1e-3 the transient crossed the buffer's slew after output_enable in two
+* 50 ns steps and stopped at ss_cold ('timestep too small'), and with trtol 50 it stopped at tt too
+tran 1n 91.72u 0 50n
 
 * integration window of every frame
 * charge is the current times the window that each frame had, and a window more than 50 ns off

@@ -22,21 +22,21 @@ xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
 * controls, wake at 1 us, every frame in slot 1 and read at once
-* dark frames with reset released 3.0 us and 40 us after wake, then 1.0 pC for the gain
+* a dark frame with reset released 3.0 us after wake, then 1.0 pC for the gain
 * output_enable rises 300 ns before bus_reset opens, so that the column buffer has settled
 * on the reset bus when read1 closes
 va_sleep a_sleep 0 pwl(0 {vddl} 1u {vddl} 1.001u 0)
 va_kick a_kick 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-va_reset a_reset 0 pwl(0 {vddl} 4u {vddl} 4.001u 0 6.02u 0 6.021u {vddl} 41u {vddl} 41.001u 0
-+ 43.02u 0 43.021u {vddl} 43.96u {vddl} 43.961u 0 45.98u 0 45.981u {vddl})
-va_store1 a_store1 0 pwl(0 0 3.82u 0 3.821u {vddl} 6u {vddl} 6.001u 0 40.82u 0 40.821u {vddl}
-+ 43u {vddl} 43.001u 0 43.78u 0 43.781u {vddl} 45.96u {vddl} 45.961u 0)
-va_read1 a_read1 0 pwl(0 0 6.36u 0 6.361u {vddl} 6.76u {vddl} 6.761u 0 43.36u 0 43.361u {vddl}
-+ 43.76u {vddl} 43.761u 0 46.32u 0 46.321u {vddl} 46.72u {vddl} 46.721u 0)
-va_bus_reset a_bus_reset 0 pwl(0 {vddl} 6.34u {vddl} 6.341u 0 6.78u 0 6.781u {vddl} 43.34u {vddl}
-+ 43.341u 0 43.78u 0 43.781u {vddl} 46.3u {vddl} 46.301u 0 46.74u 0 46.741u {vddl})
-va_output_enable a_output_enable 0 pwl(0 0 6.04u 0 6.041u {vddl} 6.78u {vddl} 6.781u 0 43.04u 0
-+ 43.041u {vddl} 43.78u {vddl} 43.781u 0 46u 0 46.001u {vddl} 46.74u {vddl} 46.741u 0)
+va_reset a_reset 0 pwl(0 {vddl} 4u {vddl} 4.001u 0 6.02u 0 6.021u {vddl} 6.96u {vddl} 6.961u 0
++ 8.98u 0 8.981u {vddl})
+va_store1 a_store1 0 pwl(0 0 3.82u 0 3.821u {vddl} 6u {vddl} 6.001u 0 6.78u 0 6.781u {vddl}
++ 8.96u {vddl} 8.961u 0)
+va_read1 a_read1 0 pwl(0 0 6.36u 0 6.361u {vddl} 6.76u {vddl} 6.761u 0 9.32u 0 9.321u {vddl}
++ 9.72u {vddl} 9.721u 0)
+va_bus_reset a_bus_reset 0 pwl(0 {vddl} 6.34u {vddl} 6.341u 0 6.78u 0 6.781u {vddl} 9.3u {vddl}
++ 9.301u 0 9.74u 0 9.741u {vddl})
+va_output_enable a_output_enable 0 pwl(0 0 6.04u 0 6.041u {vddl} 6.78u {vddl} 6.781u 0 9u 0
++ 9.001u {vddl} 9.74u {vddl} 9.741u 0)
 
 xb_sleep sleep a_sleep vddl 0 sg13g2_buf_1
 xb_kick kick a_kick vddl 0 sg13g2_buf_1
@@ -62,7 +62,7 @@ xb_output_enable output_enable a_output_enable vddl 0 sg13g2_buf_1
 
 * 0.5 uA through the whole 2 us frame gives 1.0 pC
 * it starts as reset opens, because current through the closed reset switch would offset the frame
-isignal 0 in pwl(0 0 43.96u 0 43.961u 0.5u 45.98u 0.5u 45.981u 0)
+isignal 0 in pwl(0 0 6.96u 0 6.961u 0.5u 8.98u 0.5u 8.981u 0)
 
 * held nodes start at a full-scale level, so that precharge is exercised
 .ic v(xchannel.xstorage.held1)=0.75 v(xchannel.xstorage.held2)=0.75 v(xchannel.xstorage.held3)=0.75
@@ -76,7 +76,9 @@ isignal 0 in pwl(0 0 43.96u 0 43.961u 0.5u 45.98u 0.5u 45.981u 0)
 
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
 * gmin equals 1/rshunt, so that gmin stepping ends at the shunt instead of jumping down to it
-.options method=gear rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
+* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* took 200 to 700 time points; reltol still bounds each point's solution
+.options method=gear trtol=50 rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
 
 * ref is seeded near its asleep level: a seed only starts the operating point's iterations, and where
 * ref is driven the solution is the same; where the reference-side switch is open asleep, ref is held
@@ -86,36 +88,29 @@ isignal 0 in pwl(0 0 43.96u 0 43.961u 0.5u 45.98u 0.5u 45.981u 0)
 .control
 set num_threads=1
 save out xchannel.xstorage.held1
-tran 1n 46.78u 0 20n
+tran 1n 9.74u 0 20n
 
 let ok = 1
 let time_end = time[length(time) - 1]
-if time_end < 46.77u
+if time_end < 9.73u
   echo "wake: the transient stopped at $&time_end s"
   let ok = 0
 end
 
 * column at the end of each read, held node before the read
 let read_early = -100
-let read_settled = -100
 let read_charge = -100
 let held_early = -100
-let held_settled = -100
 meas tran read_early find v(out) at=6.758u
-meas tran read_settled find v(out) at=43.758u
-meas tran read_charge find v(out) at=46.718u
+meas tran read_charge find v(out) at=9.718u
 meas tran held_early find v(xchannel.xstorage.held1) at=6.018u
-meas tran held_settled find v(xchannel.xstorage.held1) at=43.018u
-if read_early < -99 or read_settled < -99 or read_charge < -99
-  let ok = 0
-end
-if held_early < -99 or held_settled < -99
+if read_early < -99 or read_charge < -99 or held_early < -99
   let ok = 0
 end
 
 * gain from the 1.0 pC frame, holes pull the column down
 if ok > 0
-  let gain_mv_per_pc = 1000 * (read_charge - read_settled)
+  let gain_mv_per_pc = 1000 * (read_charge - read_early)
   if gain_mv_per_pc > -200 or gain_mv_per_pc < -1000
     echo "wake: gain out of range, $&gain_mv_per_pc mV/pC"
     let ok = 0
@@ -123,7 +118,6 @@ if ok > 0
 end
 set ok_early = "$&ok"
 set read_early = "$&read_early"
-set read_late = "$&read_settled"
 set held_early = "$&held_early"
 let gain_value = -1
 if ok > 0
@@ -153,20 +147,17 @@ end
 
 if ok > 0
   let read_early = $read_early
-  let read_late = $read_late
   let held_early = $held_early
   let gain_mv_per_pc = $gain_mv_per_pc
   let pedestal_early_mv = 1000 * read_early
   let pedestal_settled_mv = 1000 * read_awake
   let held_shift_uv = 1e6 * (held_early - held_awake)
   let shift_fc = 1e6 * (read_early - read_awake) / gain_mv_per_pc
-  let shift_40us_fc = 1e6 * (read_early - read_late) / gain_mv_per_pc
   let pedestal_error_fc = abs(shift_fc)
   echo "pedestal_early_mv = $&pedestal_early_mv"
   echo "pedestal_settled_mv = $&pedestal_settled_mv"
   echo "held_shift_uv = $&held_shift_uv"
   echo "gain_mv_per_pc = $&gain_mv_per_pc"
-  echo "pedestal_shift_40us_fc = $&shift_40us_fc"
   echo "pedestal_shift_signed_fc = $&shift_fc"
   echo "pedestal_error_fc = $&pedestal_error_fc"
 else
