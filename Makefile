@@ -2,12 +2,13 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout layout_plots sim test crossings clean
+.PHONY: all build layout layout_plots sim test crossings clean model model_records model_linearity \
+	model_wake_cycles model_hold model_early_charge model_plots
 
 all: build
 	signoff sim signoff/satin.toml exposure --corner tt
 
-CONTROLS := ramp ramp_1us flat
+CONTROLS := ramp ramp_1us flat model
 build: $(BUILD)/benches/satin_bench_sequencer.vvp $(BUILD)/benches/satin_clock.txt \
 	$(CONTROLS:%=$(BUILD)/benches/%_controls.spice)
 
@@ -29,6 +30,7 @@ RECORD_ramp_1us := +frame_cycles=50 +stop=68000 +exposure1=1000 +readout1=14000 
 	+exposure2=23400 +readout2=36400 +exposure3=45800 +readout3=58800
 RECORD_flat := +frame_cycles=100 +stop=62000 +exposure1=1000 +readout1=22000 \
 	+exposure2=31400 +readout2=52400
+RECORD_model := +frame_cycles=100 +stop=32000 +exposure1=1000 +readout1=22000
 
 $(BUILD)/benches/satin_controls_record.vvp: benches/satin_controls_record.sv rtl/satin_sequencer.sv
 	mkdir -p $(dir $@)
@@ -74,6 +76,37 @@ crossings: build
 	xargs -P 2 -n 2 sh -c 'signoff sim signoff/crossings/satin_crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
 		--out $(BUILD)/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1: exit $$?"'
 	grep -h "^[a-z_]* [a-z0-9_]*:" $(BUILD)/crossings/*.txt
+
+# the model bench at one corner: block runs, parameters, and the transistor record beside the model's
+MODEL_CORNER ?= tt
+HOLD_CORNER ?= ff_hot
+MODEL_SOURCES := $(wildcard model/*.py) $(wildcard benches/model_*.sp) $(wildcard cells/*.spice) \
+	benches/satin_fixture.spice
+model: build
+	signoff sim signoff/satin.toml model --corner $(MODEL_CORNER) --out $(BUILD)/model/$(MODEL_CORNER)
+
+# parameters of one corner for the long records, kept until the model, its decks or a cell change
+$(BUILD)/model/%.parameters.json: $(MODEL_SOURCES) | build
+	mkdir -p $(BUILD)/model
+	rm -f $@
+	signoff sim signoff/satin.toml model --corner $* --out $(BUILD)/model/$* > $(BUILD)/model/$*.txt 2>&1 || true
+	cp $(BUILD)/model/$*/spec/model/$*/parameters.json $@
+
+# long records on the model alone, written into doc/model.rst whether they pass or not
+model_records: model_linearity model_wake_cycles model_hold model_early_charge
+
+model_linearity model_wake_cycles model_early_charge model_plots: CORNER = $(MODEL_CORNER)
+model_hold: CORNER = $(HOLD_CORNER)
+
+model_linearity model_wake_cycles model_hold model_early_charge:
+	-$(MAKE) $(BUILD)/model/$(CORNER).parameters.json
+	python3 -m model.records $(@:model_%=%) --parameters $(BUILD)/model/$(CORNER).parameters.json \
+		--corner $(CORNER) --target $@
+
+# the datasheet plots in doc/ are committed, so they are made only on request
+model_plots:
+	-$(MAKE) $(BUILD)/model/$(CORNER).parameters.json
+	python3 -m model.plots --parameters $(BUILD)/model/$(CORNER).parameters.json --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)
