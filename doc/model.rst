@@ -227,4 +227,4 @@ The plots are made by model/plots.py (make model_plots) from the model with para
 Limits of the model
 -------------------
 
-The wake fits come from one wake after a long sleep, so the model repeats that wake after every sleep and carries no state of the vref mirror's gate filter from one cycle to the next. The fits of vref and vref_bus hold over the 23 us of the front-end run, and beyond it they are extrapolations. The record's shunts (rshunt 1e12) draw about 1.5 pA from a held node at 1.5 V. The model leaves them out, and over the record's longest hold they move a held node by under 30 uV. The noise terms are at the corner's temperature, so the noise row's 70 C figure comes from the noise bench.
+The wake fits come from one wake after a long sleep, so the model repeats that wake after every sleep and carries no state of the vref mirror's gate filter from one cycle to the next. The fits of vref and vref_bus hold over the 23 us of the front-end run, and beyond it they are extrapolations. The record's shunts (rshunt 1e12) draw about 1.5 pA from a held node at 1.5 V. The model leaves them out, and over the record's longest hold they move a held node by under 30 uV. The lags are pure delays, so a frame whose charge ends within the lag of the store edge moves linearly between the two cases rather than along the loop's settling. The transfer fits cover the curvature of each stage and no memory from one frame to the next, so the model's INL leaves out the dark frame after full ones that the ramp bench judges. The noise terms are at the corner's temperature, so the noise row's 70 C figure comes from the noise bench.

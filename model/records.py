@@ -66,10 +66,9 @@ def linearity(parameters, window_s, levels=64):
             "gain_mv_per_pc": 1e3 * slope, "worst_pc": float(charges[np.argmax(np.abs(errors))])}
 
 
-def early_charge(parameters, stops_before_ns=(0, 2, 5, 10, 20, 50, 100, 300, 500)):
+def early_charge(parameters, window_s, stops_before_ns=(0, 2, 5, 10, 20, 50, 100, 300, 500)):
     """1.4 pC frames whose charge ends early, against the ramp's line, in % of full scale."""
     timing = record_timing()
-    window_s = 2e-6
     frames = frames_for([FULL_SCALE_PC] * 8, window_s, timing)
     dark_frames = frames_for([0.0] * 8, window_s, timing)
     slot = 1
@@ -173,13 +172,15 @@ def main(argv=None):
                 f"change is {result['worst_uv']:.1f} uV.\n\n" + table(("Held level (mV)", "Change (uV)"), rows))
         print(f"hold_worst_uv = {result['worst_uv']:.4g}")
     else:
-        result = early_charge(parameters)
-        rows = [(f"{before}", f"{error:.4f}") for before, error in result]
+        two = early_charge(parameters, 2e-6)
+        one = early_charge(parameters, 1e-6)
+        rows = [(f"{before}", f"{error_two:.4f}", f"{error_one:.4f}")
+                for (before, error_two), (_, error_one) in zip(two, one)]
         text = (f"Frames of 1.4 pC in slot 2 whose current stops before the store opens, against the ramp's "
-                f"line, as a share of that frame's own swing ({source}). A frame whose charge ends later than "
-                f"the total lag before the store opens reads high by the lag over the frame.\n\n"
-                + table(("Charge ends before store (ns)", "Error (% FS)"), rows))
-        print("\n".join(f"early_{before}ns_pct = {error:.4g}" for before, error in result))
+                f"line, in % of full scale ({source}). A frame whose charge ends earlier than the total lag "
+                f"before the store opens reads high by the lag over the frame.\n\n"
+                + table(("Charge ends before store (ns)", "2 us frames (% FS)", "1 us frames (% FS)"), rows))
+        print(f"early_300ns_2us_pct = {dict(two)[300]:.4g}\nearly_300ns_1us_pct = {dict(one)[300]:.4g}")
     write_section(arguments.record, text)
     return 0
 
