@@ -149,6 +149,8 @@ The column is read 2 ns before the end of each read, as ramp reads it. Full scal
 Agreement
 ---------
 
+Every figure below is from the model bench run by ``signoff sim signoff/satin.toml model --corner CORNER`` at commit 6c4fdd1, with the extracted integrator and storage bank and the other blocks as schematics. The tt and ff_hot runs are the ones made by make model_linearity and make model_hold. The command times are wall times with the run on one core while other simulations loaded the machine (load average near 9 on 8 cores), so they overstate the time of a run alone. A run at tt with the machine lightly loaded took 233 s, of which the transistor record took 158 s, the read run 49 s and the front-end run 14 s, and the first run at tt took 173 s in all. The limit is 0.3 % FS.
+
 .. list-table::
    :header-rows: 1
 
@@ -158,32 +160,32 @@ Agreement
      - Full scale (mV)
      - Command time (s)
    * - tt
-     - 
-     - 
-     - 
-     - 
+     - 0.0229
+     - 8
+     - 694.5
+     - 218
    * - ss_cold
-     - 
-     - 
-     - 
-     - 
+     - 0.0170
+     - 1
+     - 763.5
+     - 247
    * - ff_hot
-     - 
-     - 
-     - 
-     - 
+     - 0.0592
+     - 7
+     - 763.8
+     - 219
    * - sf_cold
-     - 
-     - 
-     - 
-     - 
+     - 0.0293
+     - 8
+     - 694.7
+     - 245
    * - fs_hot
-     - 
-     - 
-     - 
-     - 
+     - 0.0108
+     - 8
+     - 636.8
+     - 228
 
-The planted fault tests/faults/store4_store5_crossed.patch crosses the store4 and store5 controls in satin_channel. The block runs do not use satin_channel, so the model is unchanged while the record's frames 4 and 5 trade slots.
+The planted fault tests/faults/store4_store5_crossed.patch crosses the store4 and store5 controls in satin_channel. The block runs do not use satin_channel, so the model is unchanged while the record's frames 4 and 5 trade slots. On a patched copy of the project at commit 6c4fdd1 the bench gave 14.30 % FS at tt and 14.29 % FS at ff_hot, in frames 4 and 5.
 
 Long records
 ------------
@@ -194,24 +196,70 @@ Linearity
 ~~~~~~~~~
 
 .. begin record linearity
+
+Sixty-four levels from 0 to 1.4 pC, each in its own frame and slot, against the dark frame of that slot (model, parameters from block runs at tt, make model_linearity at commit 6c4fdd1).
+
+=====  ============  ==========  =============
+Frame  Gain (mV/pC)  INL (% FS)  Worst at (pC)
+=====  ============  ==========  =============
+2 us   -497.07       0.0187      0.689        
+1 us   -495.84       0.0187      0.689        
+=====  ============  ==========  =============
+
 .. end record linearity
 
 Wake and sleep cycles
 ~~~~~~~~~~~~~~~~~~~~~
 
 .. begin record wake_cycles
+
+One hundred wake and sleep cycles in the record's timing (model, parameters from block runs at tt, make model_wake_cycles at commit 6c4fdd1). The first frame's pedestal, 3.0 us after wake, lies 0.0704 fC from the pedestal of the last frame, 18.5 us after wake, in every cycle, and the spread over the cycles is 0.0000 fC. The block run wakes once from a long sleep, so the model repeats that wake in every cycle and carries no state of the vref mirror's gate filter from one cycle to the next. A spread between cycles can only be shown on transistors.
+
 .. end record wake_cycles
 
 Hold
 ~~~~
 
 .. begin record hold
+
+Eight held levels from dark to 1.4 pC, held asleep for 2 ms at 70 C (model, parameters from block runs at ff_hot, make model_hold at commit 6c4fdd1). The worst change is 347.7 uV.
+
+===============  ===========
+Held level (mV)  Change (uV)
+===============  ===========
+1370.3           290.7      
+1247.2           298.9      
+1124.0           307.0      
+1000.8           315.1      
+877.7            323.3      
+754.5            331.4      
+631.4            339.6      
+508.2            347.7      
+===============  ===========
+
 .. end record hold
 
 Charge ending early
 ~~~~~~~~~~~~~~~~~~~
 
 .. begin record early_charge
+
+Frames of 1.4 pC in slot 2 whose current stops before the store opens, against the ramp's line, in % of full scale (model, parameters from block runs at tt, make model_early_charge at commit 6c4fdd1). A frame whose charge ends earlier than the total lag before the store opens reads high by the lag over the frame.
+
+=============================  ==================  ==================
+Charge ends before store (ns)  2 us frames (% FS)  1 us frames (% FS)
+=============================  ==================  ==================
+0                              -0.0000             -0.0000           
+2                              0.1002              0.2005            
+5                              0.2470              0.4951            
+10                             0.2470              0.4951            
+20                             0.2470              0.4951            
+50                             0.2470              0.4951            
+100                            0.2470              0.4951            
+300                            0.2470              0.4951            
+500                            0.2470              0.4951            
+=============================  ==================  ==================
+
 .. end record early_charge
 
 Plots
