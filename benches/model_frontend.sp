@@ -40,8 +40,8 @@ cw_vbp vbp 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save integrator_out vref vref_bus vbp ref
+save integrator_out vref vref_bus vbp ref reset_h reset_hb
 tran 1n {stop_time} 0 10n
-wrdata frontend.txt v(integrator_out) v(vref) v(vref_bus) v(vbp) v(ref)
+wrdata frontend.txt v(integrator_out) v(vref) v(vref_bus) v(vbp) v(ref) v(reset_h) v(reset_hb)
 .endc
 .end

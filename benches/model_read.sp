@@ -5,29 +5,10 @@ satin-frame model block run: storage bank and column buffer, eight slots stored 
 * rails through 1 ohm
 vdda_source vdda_s 0 {vdd}
 rdda vdda_s vdda 1
-vddl_source vddl_s 0 {vddl}
-rddl vddl_s vddl 1
 
-* controls on vddl, level-shifted as in the channel
+* controls as the channel's level shifters drive them, with the delay and edge that the front-end run
+* measured on its own level shifter, so that the bank's many controls cost no shifters here
 .include read_controls.spice
-xls_store1 store1 store1_h store1_hb vddl vdda 0 satin_level_shifter
-xls_store2 store2 store2_h store2_hb vddl vdda 0 satin_level_shifter
-xls_store3 store3 store3_h store3_hb vddl vdda 0 satin_level_shifter
-xls_store4 store4 store4_h store4_hb vddl vdda 0 satin_level_shifter
-xls_store5 store5 store5_h store5_hb vddl vdda 0 satin_level_shifter
-xls_store6 store6 store6_h store6_hb vddl vdda 0 satin_level_shifter
-xls_store7 store7 store7_h store7_hb vddl vdda 0 satin_level_shifter
-xls_store8 store8 store8_h store8_hb vddl vdda 0 satin_level_shifter
-xls_read1 read1 read1_h read1_hb vddl vdda 0 satin_level_shifter
-xls_read2 read2 read2_h read2_hb vddl vdda 0 satin_level_shifter
-xls_read3 read3 read3_h read3_hb vddl vdda 0 satin_level_shifter
-xls_read4 read4 read4_h read4_hb vddl vdda 0 satin_level_shifter
-xls_read5 read5 read5_h read5_hb vddl vdda 0 satin_level_shifter
-xls_read6 read6 read6_h read6_hb vddl vdda 0 satin_level_shifter
-xls_read7 read7 read7_h read7_hb vddl vdda 0 satin_level_shifter
-xls_read8 read8 read8_h read8_hb vddl vdda 0 satin_level_shifter
-xls_bus_reset bus_reset bus_reset_h bus_reset_hb vddl vdda 0 satin_level_shifter
-xls_output_enable output_enable output_enable_h output_enable_hb vddl vdda 0 satin_level_shifter
 
 * bias awake from its operating point
 xbias iref vref vref_bus vbp 0 vdda 0 vdda vdda 0 satin_bias

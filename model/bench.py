@@ -14,7 +14,7 @@ CONTROLS = ROOT / "build" / "benches" / "model_controls.spice"
 WINDOW_S = 2e-6
 FULL_SCALE_PC = 1.4
 
-FRONTEND_COLUMNS = ["integrator_out", "vref", "vref_bus", "vbp", "ref"]
+FRONTEND_COLUMNS = ["integrator_out", "vref", "vref_bus", "vbp", "ref", "reset_h", "reset_hb"]
 READ_COLUMNS = ["in", "bus", "out", "vref_bus"] + [f"xstorage.held{slot}" for slot in range(1, 9)]
 RECORD_COLUMNS = (["out", "sample", "xchannel.integrator_out", "xchannel.bus", "xchannel.vref",
                    "xchannel.vref_bus"] + [f"xchannel.xstorage.held{slot}" for slot in range(1, 9)])
@@ -45,11 +45,13 @@ def fit_blocks(environment, sequence, report):
     data = blocks.run_block("frontend", deck, files, directory, FRONTEND_COLUMNS)
     report("frontend_run_s", clock.time() - started)
     frontend = blocks.fit_frontend(data, timing, environment.temperature)
+    report("shifter_delay_ns", 1e9 * frontend["shifter"]["delay_s"])
+    report("shifter_edge_ns", 1e9 * frontend["shifter"]["edge_s"])
 
     gain = frontend["transfer_v_per_pc"][0]
     slope = gain * 1e12 * blocks.RAMP_CURRENT_A
     levels = blocks.read_levels(frontend["start_v"], gain)
-    deck, files, timing = blocks.read_deck(sequence, environment, levels, slope)
+    deck, files, timing = blocks.read_deck(sequence, environment, levels, slope, frontend["shifter"])
     started = clock.time()
     data = blocks.run_block("read", deck, files, directory, READ_COLUMNS)
     report("read_run_s", clock.time() - started)

@@ -77,7 +77,22 @@ def fit_frontend(data, timing, temperature_c):
         leak_pc = 1e12 * leakage * (opened - release)
         vref_at = measure.exponential_value(vref_wake, release - wake)
         steps.append(level - np.polynomial.polynomial.polyval(leak_pc, [0.0] + transfer) - vref_at)
-    return {"vref_wake": vref_wake, "vref_bus_wake": vref_bus_wake, "start_v": start_v,
+    # level shifter: delay and fall time of reset_h after each release edge, and delay of reset_hb
+    supply = float(np.max(data["reset_h"]))
+    falls = measure.falling_edges(time, data["reset_h"], supply / 2)
+    rises_b = measure.rising_edges(time, data["reset_hb"], supply / 2)
+    early = measure.falling_edges(time, data["reset_h"], 0.9 * supply)
+    late = measure.falling_edges(time, data["reset_h"], 0.1 * supply)
+    delays, delays_b, fall_times = [], [], []
+    for release in timing["releases"] + [timing["ramp_release"]]:
+        middle = measure.edge_after(falls, release, 20e-9)
+        delays.append(middle - release)
+        delays_b.append(measure.edge_after(rises_b, release, 20e-9) - release)
+        fall_times.append(measure.edge_after(late, release, 20e-9) - measure.edge_after(early, release, 20e-9))
+    shifter = {"delay_s": float(np.mean(delays)), "delay_b_s": float(np.mean(delays_b)),
+               "edge_s": float(np.mean(fall_times)) / 0.8}
+
+    return {"vref_wake": vref_wake, "vref_bus_wake": vref_bus_wake, "start_v": start_v, "shifter": shifter,
             "integrator_lag_s": lag, "transfer_v_per_pc": transfer, "transfer_rms_v": transfer_rms,
             "pedestal_step_v": float(np.mean(steps)), "dark_steps_v": [float(s) for s in steps],
             "ramp_step_v": float(step_ramp)}
@@ -87,9 +102,14 @@ def read_levels(start_v, gain_v_per_pc):
     return [start_v + gain_v_per_pc * 0.2 * k for k in range(8)]
 
 
-def read_deck(sequence, environment, levels, slope_v_per_s):
+def read_deck(sequence, environment, levels, slope_v_per_s, shifter):
     """Stores of eight slots at the given levels, then the record's readout timing."""
     controls = []
+
+    def switch(name, initial, edges):
+        return stimulus.switch_pwl(name, initial, edges, shifter["delay_s"], shifter["delay_b_s"],
+                                   shifter["edge_s"])
+
     store_close, store_open = {}, {}
     points = []
     for index, level in enumerate(levels):
@@ -97,7 +117,7 @@ def read_deck(sequence, environment, levels, slope_v_per_s):
         closes = STORE_FIRST_S + STORE_PERIOD_S * index
         opens = closes + STORE_TRACK_S
         store_close[slot], store_open[slot] = closes, opens
-        controls += stimulus.control_pwl(f"store{slot}", 0, [(closes, 1), (opens, 0)])
+        controls += switch(f"store{slot}", 0, [(closes, 1), (opens, 0)])
         if slot % 2:
             points += [(closes - 40e-9, level), (opens + 40e-9, level)]
         else:
@@ -112,14 +132,14 @@ def read_deck(sequence, environment, levels, slope_v_per_s):
     bus_reset_edges = [(t + shift, 0) for t in sequence.bus_reset_open if t > readout_wake]
     bus_reset_rises = [t + 20e-9 for _, t in reads[:-1]]
     bus_reset_edges += [(t + shift, 1) for t in bus_reset_rises]
-    controls += stimulus.control_pwl("bus_reset", 1, bus_reset_edges)
-    controls += stimulus.control_pwl("output_enable", 0, [(READOUT_START_S, 1)])
+    controls += switch("bus_reset", 1, bus_reset_edges)
+    controls += switch("output_enable", 0, [(READOUT_START_S, 1)])
     read_times = {}
     for slot in range(1, 9):
         closes = [t for t in sequence.read_close[slot] if t > readout_wake][0] + shift
         opens = [t for t in sequence.read_open[slot] if t > readout_wake][0] + shift
         read_times[slot] = (closes, opens)
-        controls += stimulus.control_pwl(f"read{slot}", 0, [(closes, 1), (opens, 0)])
+        controls += switch(f"read{slot}", 0, [(closes, 1), (opens, 0)])
     stop = read_times[8][1] + 20e-9
     points.append((stop, points[-1][1]))
     source = stimulus.voltage_pwl("vsource", "source", points)

@@ -38,6 +38,19 @@ def falling_edges(time, values, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def rising_edges(time, values, threshold):
+    """Times where a waveform rises through threshold, by linear interpolation."""
+    return falling_edges(time, -np.asarray(values, dtype=float), -threshold)
+
+
+def edge_after(edges, start, limit):
+    """The first edge within limit after start."""
+    later = [edge for edge in edges if start <= edge <= start + limit]
+    if not later:
+        raise MeasureError(f"no edge within {limit * 1e9:.0f} ns after {start * 1e6:.4f} us")
+    return later[0]
+
+
 def worst(errors):
     """Index and magnitude of the largest absolute error."""
     errors = np.asarray(errors, dtype=float)

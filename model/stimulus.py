@@ -59,3 +59,23 @@ def control_pwl(name, initial, edges, level="{vddl}"):
 
 def voltage_pwl(name, node, points):
     return wrap(f"{name} {node} 0", [f"{t:.6e} {v:.6f}" for t, v in points])
+
+
+def switch_pwl(name, initial, edges, delay_s, delay_b_s, edge_s):
+    """A 3.3 V control pair name_h and name_hb as a level shifter would drive it from a 1.2 V control
+    with these edges, through about 1 kohm of rppd."""
+    lines = []
+    for suffix, inverted, delay in (("h", False, delay_s), ("hb", True, delay_b_s)):
+        current = initial
+        high = (lambda level: (not level) if inverted else level)
+        points = [f"0 {'{vdd}' if high(current) else 0}"]
+        for middle, new in sorted(edges):
+            if new == current:
+                continue
+            centre = middle + delay
+            points.append(f"{centre - edge_s / 2:.6e} {'{vdd}' if high(current) else 0}")
+            current = new
+            points.append(f"{centre + edge_s / 2:.6e} {'{vdd}' if high(current) else 0}")
+        lines += wrap(f"vs_{name}_{suffix} {name}_{suffix}_source 0", points)
+        lines.append(f"xr_{name}_{suffix} {name}_{suffix}_source {name}_{suffix} 0 rppd w=1u l=3.9u")
+    return lines

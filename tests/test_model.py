@@ -37,6 +37,16 @@ def test_falling_edges_of_a_pulse_train():
     assert found == pytest.approx([1.0, 3.0, 5.0, 7.0, 9.0], abs=0.011)
 
 
+def test_rising_edges_and_the_edge_after_a_time():
+    time = np.linspace(0, 10, 1001)
+    values = np.where((time % 2) < 1, 0.0, 3.3)
+    rising = measure.rising_edges(time, values, 1.65)
+    assert rising == pytest.approx([1.0, 3.0, 5.0, 7.0, 9.0], abs=0.011)
+    assert measure.edge_after(rising, 2.5, 1.0) == pytest.approx(3.0, abs=0.011)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_after(rising, 3.5, 0.2)
+
+
 def test_worst_picks_the_largest_magnitude_in_either_order():
     assert measure.worst([0.1, -0.3, 0.2]) == (1, pytest.approx(0.3))
     assert measure.worst([0.2, 0.3, -0.1]) == (1, pytest.approx(0.3))
@@ -217,6 +227,14 @@ def test_frame_pulses_carry_the_charge():
     start, stop, amps = pulses[0]
     assert amps == pytest.approx(0.7e-6)
     assert start == pytest.approx(3.22e-6 + stimulus.SIGNAL_START_S)
+
+
+def test_switch_pwl_pair_is_delayed_and_complementary():
+    lines = stimulus.switch_pwl("store1", 0, [(1e-6, 1), (1.4e-6, 0)], 2e-9, 2.2e-9, 1e-9)
+    text = "\n".join(lines)
+    assert "vs_store1_h store1_h_source 0 pwl(0 0 1.001500e-06 0 1.002500e-06 {vdd}" in text
+    assert "vs_store1_hb store1_hb_source 0 pwl(0 {vdd} 1.001700e-06 {vdd} 1.002700e-06 0" in text
+    assert "xr_store1_h store1_h_source store1_h 0 rppd" in text
 
 
 # the chain and the agreement figure
