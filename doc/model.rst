@@ -77,8 +77,11 @@ Parameters
    * - :math:`g_1, g_2, g_3, \tau_i`
      - integrator transfer and lag, the lag scanned in 0.02 ns steps and the transfer fitted at each
      - front-end run, the 1.4 pC frame from 40 ns after its current starts to its end
+   * - shifter delay and edge
+     - delay of a level-shifted control, and its edge, for the read run's controls
+     - front-end run, reset_h and reset_hb at the nine releases
    * - :math:`\tau_s`
-     - store lag, relative to the store control edge
+     - store lag, relative to the 1.2 V store control edge
      - read run, the slots stored from a falling input
    * - :math:`s_0, s_1`
      - held offset against level
@@ -105,7 +108,7 @@ Parameters
 Block runs
 ----------
 
-Every run is a deck under benches/ whose title line comes first. The bench puts the kit header ($SIGNOFF_HEADER), the block netlists ($SIGNOFF_NETLIST) and benches/satin_fixture.spice ahead of its body and runs it in its own folder under $SIGNOFF_DIR. Controls are PWL sources on vddl through sg13g2_buf_1 and a satin_level_shifter, so that each switch sees the channel's edges, and their times come from the same control record as the transistor record. Every deck sets num_threads=1 and gives its transients a tmax of 10 ns.
+Every run is a deck under benches/ whose title line comes first. The bench puts the kit header ($SIGNOFF_HEADER), the block netlists ($SIGNOFF_NETLIST) and benches/satin_fixture.spice ahead of its body and runs it in its own folder under $SIGNOFF_DIR. Control times come from the same control record as the transistor record. In the front-end run the controls are PWL sources on vddl through sg13g2_buf_1 and a satin_level_shifter, as in the channel. That run also measures its level shifter's delay from the 1.2 V edge to the middle of the 3.3 V swing, on out and out_b, and its 10 to 90 % fall time. The read run drives the bank's 18 control pairs directly at 3.3 V with that delay and edge, each through 1 kohm of rppd, because 18 shifters and buffers made the run five times longer. Every deck sets num_threads=1 and gives its transients a tmax of 10 ns.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +152,7 @@ The column is read 2 ns before the end of each read, as ramp reads it. Full scal
 Agreement
 ---------
 
-Every figure below is from the model bench run by ``signoff sim signoff/satin.toml model --corner CORNER`` at commit 6c4fdd1, with the extracted integrator and storage bank and the other blocks as schematics. The tt and ff_hot runs are the ones made by make model_linearity and make model_hold. The command times are wall times with the run on one core while other simulations loaded the machine (load average near 9 on 8 cores), so they overstate the time of a run alone. A run at tt with the machine lightly loaded took 233 s, of which the transistor record took 158 s, the read run 49 s and the front-end run 14 s, and the first run at tt took 173 s in all. The limit is 0.3 % FS.
+Every figure below is from the model bench run by ``signoff sim signoff/satin.toml model --corner CORNER`` at commit ed5b5e7, with the extracted integrator and storage bank and the other blocks as schematics. The tt and ff_hot runs are the ones made by make model_linearity and make model_hold. Command times are wall times on one core, with up to three such runs and other simulations sharing the machine. At tt the transistor record took 129 and 137 s in two runs, the front-end run 17 and 22 s, and the read run 8 and 11 s. The limit is 0.3 % FS.
 
 .. list-table::
    :header-rows: 1
@@ -160,32 +163,32 @@ Every figure below is from the model bench run by ``signoff sim signoff/satin.to
      - Full scale (mV)
      - Command time (s)
    * - tt
-     - 0.0229
-     - 8
+     - 0.0254
+     - 1
      - 694.5
-     - 218
+     - 167
    * - ss_cold
-     - 0.0170
+     - 0.0202
      - 1
      - 763.5
-     - 247
+     - 184
    * - ff_hot
-     - 0.0592
+     - 0.0546
      - 7
      - 763.8
-     - 219
+     - 167
    * - sf_cold
-     - 0.0293
+     - 0.0249
      - 8
      - 694.7
-     - 245
+     - 188
    * - fs_hot
-     - 0.0108
+     - 0.0159
      - 8
      - 636.8
-     - 228
+     - 176
 
-The planted fault tests/faults/store4_store5_crossed.patch crosses the store4 and store5 controls in satin_channel. The block runs do not use satin_channel, so the model is unchanged while the record's frames 4 and 5 trade slots. On a patched copy of the project at commit 6c4fdd1 the bench gave 14.30 % FS at tt and 14.29 % FS at ff_hot, in frames 4 and 5.
+The planted fault tests/faults/store4_store5_crossed.patch crosses the store4 and store5 controls in satin_channel. The block runs do not use satin_channel, so the model is unchanged while the record's frames 4 and 5 trade slots. On a patched copy of the project the bench gave 14.30 % FS at tt (commit ed5b5e7), with frame 4 at +14.28 % FS and frame 5 at -14.30 % FS, and 14.29 % FS at ff_hot (commit 6c4fdd1, before the read run's controls were changed).
 
 Long records
 ------------
@@ -197,13 +200,13 @@ Linearity
 
 .. begin record linearity
 
-Sixty-four levels from 0 to 1.4 pC, each in its own frame and slot, against the dark frame of that slot (model, parameters from block runs at tt, make model_linearity at commit 6c4fdd1).
+Sixty-four levels from 0 to 1.4 pC, each in its own frame and slot, against the dark frame of that slot (model, parameters from block runs at tt, make model_linearity at commit ed5b5e7).
 
 =====  ============  ==========  =============
 Frame  Gain (mV/pC)  INL (% FS)  Worst at (pC)
 =====  ============  ==========  =============
-2 us   -497.07       0.0187      0.689        
-1 us   -495.84       0.0187      0.689        
+2 us   -497.06       0.0189      0.689        
+1 us   -495.84       0.0188      0.689        
 =====  ============  ==========  =============
 
 .. end record linearity
@@ -213,7 +216,7 @@ Wake and sleep cycles
 
 .. begin record wake_cycles
 
-One hundred wake and sleep cycles in the record's timing (model, parameters from block runs at tt, make model_wake_cycles at commit 6c4fdd1). The first frame's pedestal, 3.0 us after wake, lies 0.0704 fC from the pedestal of the last frame, 18.5 us after wake, in every cycle, and the spread over the cycles is 0.0000 fC. The block run wakes once from a long sleep, so the model repeats that wake in every cycle and carries no state of the vref mirror's gate filter from one cycle to the next. A spread between cycles can only be shown on transistors.
+One hundred wake and sleep cycles in the record's timing (model, parameters from block runs at tt, make model_wake_cycles at commit ed5b5e7). The first frame's pedestal, 3.0 us after wake, lies 0.0704 fC from the pedestal of the last frame, 18.5 us after wake, in every cycle, and the spread over the cycles is 0.0000 fC. The block run wakes once from a long sleep, so the model repeats that wake in every cycle and carries no state of the vref mirror's gate filter from one cycle to the next. A spread between cycles can only be shown on transistors.
 
 .. end record wake_cycles
 
@@ -222,7 +225,7 @@ Hold
 
 .. begin record hold
 
-Eight held levels from dark to 1.4 pC, held asleep for 2 ms at 70 C (model, parameters from block runs at ff_hot, make model_hold at commit 6c4fdd1). The worst change is 347.7 uV.
+Eight held levels from dark to 1.4 pC, held asleep for 2 ms at 70 C (model, parameters from block runs at ff_hot, make model_hold at commit ed5b5e7). The worst change is 347.7 uV.
 
 ===============  ===========
 Held level (mV)  Change (uV)
@@ -244,20 +247,20 @@ Charge ending early
 
 .. begin record early_charge
 
-Frames of 1.4 pC in slot 2 whose current stops before the store opens, against the ramp's line, in % of full scale (model, parameters from block runs at tt, make model_early_charge at commit 6c4fdd1). A frame whose charge ends earlier than the total lag before the store opens reads high by the lag over the frame.
+Frames of 1.4 pC in slot 2 whose current stops before the store opens, against the ramp's line, in % of full scale (model, parameters from block runs at tt, make model_early_charge at commit ed5b5e7). A frame whose charge ends earlier than the total lag before the store opens reads high by the lag over the frame.
 
 =============================  ==================  ==================
 Charge ends before store (ns)  2 us frames (% FS)  1 us frames (% FS)
 =============================  ==================  ==================
 0                              -0.0000             -0.0000           
 2                              0.1002              0.2005            
-5                              0.2470              0.4951            
-10                             0.2470              0.4951            
-20                             0.2470              0.4951            
-50                             0.2470              0.4951            
-100                            0.2470              0.4951            
-300                            0.2470              0.4951            
-500                            0.2470              0.4951            
+5                              0.2460              0.4932            
+10                             0.2460              0.4932            
+20                             0.2460              0.4932            
+50                             0.2460              0.4932            
+100                            0.2460              0.4932            
+300                            0.2460              0.4932            
+500                            0.2460              0.4932            
 =============================  ==================  ==================
 
 .. end record early_charge
