@@ -66,6 +66,7 @@ flow:
 	bash flow/run
 
 test: build layout
+	python3 -m pytest -q tests
 # the three configurations run side by side, so that the short drawn-block runs fill the cores that the
 # channel's last long runs leave idle; each log is printed whole once all have ended
 	@mkdir -p $(BUILD)/test

@@ -24,7 +24,9 @@ ccolumn out 0 2p
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-.options method=gear rshunt=1e12 xtrtol=7
+* trtol 50 and reltol 1e-4 with steps of up to 50 ns, as in ramp: the truncation-error bound alone is
+* loosened, and at reltol 1e-3 ramp stopped at ss_cold in 50 ns steps across the buffer's slew
+.options method=gear rshunt=1e12 xtrtol=7 trtol=50 reltol=1e-4
 
 .control
 set num_threads=1
@@ -33,8 +35,7 @@ set wr_vecnames
 save out sample xchannel.integrator_out xchannel.bus xchannel.vref xchannel.vref_bus
 + xchannel.xstorage.held1 xchannel.xstorage.held2 xchannel.xstorage.held3 xchannel.xstorage.held4
 + xchannel.xstorage.held5 xchannel.xstorage.held6 xchannel.xstorage.held7 xchannel.xstorage.held8
-* steps of at most 10 ns, as in ramp, which stopped at ss_cold with longer ones
-tran 1n {stop_time} 0 10n
+tran 1n {stop_time} 0 50n
 wrdata record.txt v(out) v(sample) v(xchannel.integrator_out) v(xchannel.bus) v(xchannel.vref)
 + v(xchannel.vref_bus) v(xchannel.xstorage.held1) v(xchannel.xstorage.held2) v(xchannel.xstorage.held3)
 + v(xchannel.xstorage.held4) v(xchannel.xstorage.held5) v(xchannel.xstorage.held6)

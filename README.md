@@ -43,7 +43,13 @@ The largest noise term is the integrating term, the OTA and store path to the he
 | Command | What it does |
 |---|---|
 | `make` | runs the exposure bench at tt and prints the eight frames |
-| `make test` | runs what CI runs: `signoff run` on every configuration in signoff/, side by side |
+| `make test` | runs what CI runs: the pytest tests under tests/, then `signoff run` on every configuration in signoff/, side by side |
+| `make sim BENCH=name` | runs one bench at tt |
+| `make model` | runs the model bench at tt: block runs, fitted model and its agreement with a transistor ramp record (doc/model.rst) |
+| `make model_records` | the model's long records (64-level linearity in 2 us and 1 us frames, 100 wake-sleep cycles, a 2 ms hold at ff_hot, charge ending early), written to doc/model.rst |
+| `make model_plots` | the datasheet's model curves under doc/ |
+| `make sequencer` | the sequencer's self-checking testbench and reset test (tb/README.rst) |
+| `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (flow/README.rst) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
 
-The project needs `signoff`, the sign-off command of this workplace, with ngspice, Icarus Verilog and the IHP SG13G2 PDK. Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command of this workplace, with ngspice, Icarus Verilog, Python 3 with numpy, scipy and pytest, Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the IHP SG13G2 PDK (PDK_ROOT). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in signoff/pending, which CI prints.
