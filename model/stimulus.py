@@ -1,3 +1,13 @@
+import importlib.util
+from pathlib import Path
+
+# PWL lines are wrapped as the recorded control decks are
+_controls_spec = importlib.util.spec_from_file_location(
+    "satin_controls", Path(__file__).resolve().parent.parent / "benches" / "satin_controls.py")
+_controls = importlib.util.module_from_spec(_controls_spec)
+_controls_spec.loader.exec_module(_controls)
+wrap = _controls.wrap
+
 RAMP_CHARGES_PC = [0.2 * k for k in range(8)]
 
 # the current rises 3 ns after the reset edge, about when the level-shifted switch has opened,
@@ -5,17 +15,6 @@ RAMP_CHARGES_PC = [0.2 * k for k in range(8)]
 SIGNAL_START_S = 3e-9
 SIGNAL_STOP_S = 10e-9
 SIGNAL_EDGE_S = 2e-9
-
-
-def wrap(head, points):
-    lines, line = [], head + " pwl("
-    for point in points:
-        if len(line) + len(point) > 110:
-            lines.append(line.rstrip())
-            line = "+ "
-        line += point + " "
-    lines.append(line.rstrip() + ")")
-    return lines
 
 
 def current_pwl(name, node, pulses):
