@@ -1,6 +1,8 @@
 """Print the datasheet's electrical characteristics table from signoff's spec/values.csv files.
 
-usage: python3 doc/characteristics.py RUN_NAME CONFIG.toml VALUES.csv [VALUES.csv ...]
+usage: python3 doc/characteristics.py RUN_NAME CONFIG.toml VALUES.csv[=VIEW] [VALUES.csv[=VIEW] ...]
+
+VIEW, where given, names the netlists of a file's rows in place of signoff's own word for them.
 """
 import csv
 import re
@@ -26,7 +28,8 @@ def load_rows(config_path):
 def load_values(paths):
     """Values by row: a list of (where, value, unit, netlist)."""
     values = {}
-    for path in paths:
+    for item in paths:
+        path, _, view = str(item).partition("=")
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
             missing = {"row", "where", "value", "unit", "netlist"} - set(reader.fieldnames or [])
@@ -39,7 +42,7 @@ def load_values(paths):
                     raise ValueError(f"{path}: row {record['row']} at {record['where']}: "
                                      f"value {record['value']!r} is not a number")
                 values.setdefault(record["row"], []).append(
-                    (record["where"], value, record["unit"], record["netlist"]))
+                    (record["where"], value, record["unit"], view or record["netlist"]))
     return values
 
 

@@ -17,7 +17,7 @@ The plan was reviewed by reading and hand calculation before design, and again l
    * - Make-before-break at the store, reset, read and bus reset hand-overs, which dumped Cf into a held node or shorted Cs to vref
      - high
      - one idle cycle at every hand-over, precharge of each slot from the reset level, out and out_b skew under 10 ns
-     - exposure (eight frames through the sequencer), level_shifter (skew), the sequencer bench is not written yet
+     - exposure (eight frames through the sequencer), level_shifter (skew), and the sequencer bench, which checks every hand-over gap (tb/README.rst)
    * - The integrating and reading states have no DC path, so .noise and the loop probe saw a railed OTA
      - medium
      - bench-only noiseless 1 Tohm paths and an operating-point check that fails the bench

@@ -145,7 +145,7 @@ Model bench
 
 The bench is the command ``python3 -m model.bench``, listed in signoff/satin.toml with the blocks that it simulates, and it runs at every corner of signoff/satin.limits.toml. It makes the control record RECORD_model of the Makefile from the sequencer RTL if it is not built yet (build/benches/model_controls.spice), runs the block runs, fits the parameters and writes them to parameters.json in its own folder. It then runs the transistor record and compares. No result passes from one corner, run or bench to another.
 
-The transistor record (benches/model_record.sp) is the whole channel, cells/satin_channel.spice with its blocks from the netlist, with the bench detector, iref source and 2 pF column. It holds one exposure of eight 2 us frames of 0, 0.2 ... 1.4 pC and one readout, with the controls played as PWL exactly as in ramp. Each frame's current starts 3 ns after its reset edge and stops 10 ns after its store edge, and equals the frame's charge over 2 us. Steps are at most 10 ns and the options are those of ramp. The record runs 30.9 us.
+The transistor record (benches/model_record.sp) is the whole channel, cells/satin_channel.spice with its blocks from the netlist, with the bench detector, iref source and 2 pF column. It holds one exposure of eight 2 us frames of 0, 0.2 ... 1.4 pC and one readout, with the controls played as PWL exactly as in ramp. Each frame's current starts 3 ns after its reset edge and stops 10 ns after its store edge, and equals the frame's charge over 2 us. The options are those of ramp (trtol 50, reltol 1e-4, steps of up to 50 ns). The record runs 30.9 us.
 
 The column is read 2 ns before the end of each read, as ramp reads it. Full scale is the transistor record's column swing from frame 1 to frame 8, scaled to 1.4 pC, and the error of each frame is the model's absolute column level less the transistors', as a percentage of full scale. The bench prints the worst of the eight as agreement_pct_fs, each frame's error, and each stage's level in the model and on transistors (integrator output at the store edge, held node after the store, held node before the read, bus and column), so that a missed figure shows which stage is off. It prints no agreement figure and exits non-zero when a run fails, when ngspice reports an error or a failed operating point, when a sample falls outside a run, or when an output is missing or garbled.
 
@@ -187,6 +187,8 @@ Every figure below is from the model bench run by ``signoff sim signoff/satin.to
      - 8
      - 636.8
      - 176
+
+With the transistor record at ramp's options, at commit b1b0d2d, the bench gave 0.0246, 0.0190, 0.0560, 0.0267 and 0.0220 % FS at tt, ss_cold, ff_hot, sf_cold and fs_hot, in 136 to 160 s each with five runs sharing the machine, and the patched copy below gave 14.30 % FS at tt (signoff sim by hand, extracted integrator and storage bank, the other blocks schematic).
 
 The planted fault tests/faults/store4_store5_crossed.patch crosses the store4 and store5 controls in satin_channel. The block runs do not use satin_channel, so the model is unchanged while the record's frames 4 and 5 trade slots. On a patched copy of the project the bench gave 14.30 % FS at tt (commit ed5b5e7), with frame 4 at +14.28 % FS and frame 5 at -14.30 % FS, and 14.29 % FS at ff_hot (commit 6c4fdd1, before the read run's controls were changed).
 

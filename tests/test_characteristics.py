@@ -45,3 +45,9 @@ def test_missing_column_fails(tmp_path):
     path.write_text("row,where,value\ndroop,tt,12\n")
     with pytest.raises(ValueError, match="no column"):
         characteristics.load_values([path])
+
+
+def test_view_names_the_netlists(tmp_path):
+    path = write(tmp_path / "values.csv", ["droop,tt temp=70,12.0,uV,schematic"])
+    values = characteristics.load_values([f"{path}=extracted storage"])
+    assert values["droop"][0][3] == "extracted storage"
