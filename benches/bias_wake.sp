@@ -56,9 +56,9 @@ vpull pull 0 0.8
 
 * gmin stepping ends at 1e-15, the floor the kit's models carry themselves, because from the default
 * 1e-12 the last step to none failed for the awake operating point at fs_hot
-* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* trtol 200 loosens the truncation-error bound alone, because at the default of 7 every control edge
 * took 200 to 700 time points; reltol still bounds each point's solution
-.options method=gear trtol=50 reltol=1e-5 gmin=1e-15
+.options method=gear trtol=200 reltol=1e-5 gmin=1e-15
 .csparam vddl_value = {vddl}
 .control
 set num_threads=1

@@ -75,9 +75,9 @@ isignal 0 in pwl(0 0 5.22u 0 5.221u 0.2u 6.24u 0.2u 6.241u 0 6.44u 0 6.441u 0.4u
 * and at 1e13 those shunts drew about 3 pA from a held node at 1.5 V
 * gmin equals 1/rshunt, because gmin stepping stops at gmin and then solves once at 1/rshunt, and that jump
 * from 1e-12 to 1e-15 failed asleep at sf_cold; no device here draws current through gmin
-* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* trtol 200 loosens the truncation-error bound alone, because at the default of 7 every control edge
 * took 200 to 700 time points; reltol still bounds each point's solution
-.options method=gear trtol=50 rshunt=1e15 gmin=1e-15 abstol=1e-11 reltol=1e-5
+.options method=gear trtol=200 rshunt=1e15 gmin=1e-15 abstol=1e-11 reltol=1e-5
 
 .control
 set num_threads=1

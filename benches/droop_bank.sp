@@ -78,9 +78,9 @@ cw_bus bus 0 20f
 .ic v(xbank.held1)=0.75 v(xbank.held2)=0.75 v(xbank.held3)=0.75 v(xbank.held4)=0.75
 + v(xbank.held5)=0.75 v(xbank.held6)=0.75 v(xbank.held7)=0.75 v(xbank.held8)=0.75 v(out)=0
 
-* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* trtol 200 loosens the truncation-error bound alone, because at the default of 7 every control edge
 * took 200 to 700 time points; reltol still bounds each point's solution
-.options method=gear trtol=50 abstol=1e-11 reltol=1e-5
+.options method=gear trtol=200 abstol=1e-11 reltol=1e-5
 .control
 set num_threads=1
 save xbank.held1 xbank.held2 xbank.held3 xbank.held4 xbank.held5 xbank.held6 xbank.held7 xbank.held8

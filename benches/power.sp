@@ -80,9 +80,9 @@ isignal 0 in pwl(0 0 3.99u 0 3.991u 0.35u 21.55u 0.35u 21.551u 0)
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
 * reltol 1e-5, because the asleep operating point does not converge at 1e-4
 * gmin equals 1/rshunt, so that gmin stepping ends at the shunt instead of jumping down to it
-* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* trtol 200 loosens the truncation-error bound alone, because at the default of 7 every control edge
 * took 200 to 700 time points; reltol still bounds each point's solution
-.options method=gear trtol=50 rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
+.options method=gear trtol=200 rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
 
 .control
 set num_threads=1

@@ -88,9 +88,9 @@ isignal 0 in pwl(0 0 4u 0 4.001u 0.5u 6.02u 0.5u 6.021u 0)
 
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
 * gmin equals 1/rshunt, so that gmin stepping ends at the shunt instead of jumping down to it
-* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* trtol 200 loosens the truncation-error bound alone, because at the default of 7 every control edge
 * took 200 to 700 time points; reltol still bounds each point's solution
-.options method=gear trtol=50 rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
+.options method=gear trtol=200 rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
 
 .csparam vdd_value = {vdd}
 .csparam vddl_value = {vddl}

@@ -76,9 +76,9 @@ isignal 0 in pwl(0 0 6.96u 0 6.961u 0.5u 8.98u 0.5u 8.981u 0)
 
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples
 * gmin equals 1/rshunt, so that gmin stepping ends at the shunt instead of jumping down to it
-* trtol 50 loosens the truncation-error bound alone, because at the default of 7 every control edge
+* trtol 200 loosens the truncation-error bound alone, because at the default of 7 every control edge
 * took 200 to 700 time points; reltol still bounds each point's solution
-.options method=gear trtol=50 rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
+.options method=gear trtol=200 rshunt=1e13 gmin=1e-13 abstol=1e-11 reltol=1e-5
 
 * ref is seeded near its asleep level: a seed only starts the operating point's iterations, and where
 * ref is driven the solution is the same; where the reference-side switch is open asleep, ref is held
