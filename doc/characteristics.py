@@ -76,7 +76,10 @@ def table(run_name, rows, values):
             typical = [value for where, value, _, _ in records if corner_of(where) == "tt"]
             places = sorted({corner_of(where) for where, _, _, _ in records},
                             key=lambda corner: CORNERS.index(corner) if corner in CORNERS else 99)
+            samples = sum(1 for where, _, _, _ in records if "sample" in where)
             where_text = records[0][0] if len(records) == 1 else ", ".join(places)
+            if samples:
+                where_text = f"{where_text}, {samples} samples"
             views = sorted({netlist for _, _, _, netlist in records})
             cells = [name, limit_text(spec), spec.get("unit", ""), f"{min(numbers):.4g}",
                      f"{typical[0]:.4g}" if len(typical) == 1 else "", f"{max(numbers):.4g}",

@@ -144,3 +144,304 @@ The channel therefore takes about 3.5 times the 22,500 um2 of a 150 um pixel. Mo
 capacitance: Cf, Cd and the eight Cs of the signal path (7,900 um2 of cmim, the two dummy Cs aside), the
 reference's 10 pF gate filter, and the buffer's Miller and output capacitors. A pixel-pitch channel
 needs a denser capacitor or a reference and a column buffer shared between pixels.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``.ci/run`` on a clean clone at commit f375614 (24 December 2026), as signoff's spec/values.csv of each configuration gives it, and the table is generated from that file by doc/characteristics.py. In the channel's rows the integrator and the storage bank are their extracted layouts and the other blocks their schematics. The sequencer's rows come from its RTL and its routed database, and level_shifter_skew and read_settle judge the schematic level shifter and column buffer alone. Minimum and maximum are taken over the five corners, or over the eight samples of a mismatch row, and typical is tt. In the drawn blocks' own configurations the extracted integrator alone has 65.2 to 69.5 deg of phase margin and the extracted storage bank alone droops by 20 to 36 uV at 70 C, against the same limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Where
+     - View
+     - Run
+   * - pedestal_settle
+     - at most 0.36
+     - fC
+     - 0.01831
+     - 0.0785
+     - 0.2217
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - pedestal_settle_mismatch
+     - at most 0.36
+     - fC
+     - 0.07446
+     - 
+     - 0.09059
+     - tt, 8 samples
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - supply_step
+     - at most 0.36
+     - fC
+     - 0.4212
+     - 0.4549
+     - 0.4549
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - supply_step_mismatch
+     - at most 0.36
+     - fC
+     - 0.4366
+     - 
+     - 0.4749
+     - tt, 8 samples
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - inl
+     - at most 0.5
+     - %
+     - 0.239
+     - 0.273
+     - 0.4078
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - noise
+     - at most 2200
+     - e- rms
+     - 1599
+     - 1661
+     - 1733
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - droop
+     - at most 250
+     - uV
+     - 12
+     - 12
+     - 98
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - active_power
+     - at most 0.66
+     - mW
+     - 0.6338
+     - 0.6338
+     - 0.6338
+     - tt
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - sleep_current
+     - at most 1
+     - uA
+     - 0.4106
+     - 0.4106
+     - 0.4106
+     - tt
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - function_typical
+     - at least 8
+     - frames
+     - 8
+     - 8
+     - 8
+     - tt
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - function
+     - at least 8
+     - frames
+     - 8
+     - 8
+     - 8
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - integrator_stability
+     - at least 60
+     - deg
+     - 65.85
+     - 67.32
+     - 70.21
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - buffer_stability
+     - at least 60
+     - deg
+     - 70.75
+     - 72.68
+     - 73.06
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - wake_startup
+     - at most 2.5
+     - us
+     - 2.003
+     - 2.003
+     - 2.004
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - model_agreement
+     - at most 0.3
+     - % FS
+     - 0.019
+     - 0.02457
+     - 0.05597
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - sequencer_bench
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - tt
+     - RTL, Icarus
+     - CI at f375614
+   * - sequencer_reset
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - tt
+     - RTL, Icarus
+     - CI at f375614
+   * - flow_setup_slack
+     - at least 0
+     - ns
+     - 12.96
+     - 12.96
+     - 12.96
+     - tt
+     - routed sequencer
+     - CI at f375614
+   * - flow_hold_slack
+     - at least 0
+     - ns
+     - 0.1212
+     - 0.1212
+     - 0.1212
+     - tt
+     - routed sequencer
+     - CI at f375614
+   * - flow_violations
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - tt
+     - routed sequencer
+     - CI at f375614
+   * - gain_mismatch (stretch)
+     - sigma at most 0.1
+     - %
+     - 0.005167
+     - 0.005167
+     - 0.005167
+     - tt, sigma of 8 samples, 1 samples
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - inl_1us (stretch)
+     - at most 0.5
+     - %
+     - 0.5382
+     - 0.6349
+     - 0.9892
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - extracted integrator and storage, other blocks schematic
+     - CI at f375614
+   * - level_shifter_skew
+     - at most 10
+     - ns
+     - 0.1441
+     - 0.1735
+     - 0.2165
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - schematic level shifter
+     - CI at f375614
+   * - read_settle
+     - at most 50
+     - uV
+     - 10
+     - 12
+     - 14.8
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - schematic column buffer
+     - CI at f375614
+
+The limits are the specification's. A row is met when its worst figure is within its limit at every
+corner and sample, and a stretch row gates nothing. Noise is an estimate from .noise plus the
+computed kT/C of the resets and of the storage capacitors, because ngspice has no periodic noise
+analysis. Its largest terms are the integrating term, from the OTA and the store path to the held node
+with kT/Cs, and the reading term, from the read switch and the column buffer (noise bench, printed per
+term). active_power is the channel while it integrates, with the column buffer disabled. While the
+buffer reads, the channel draws 1.15 mW (power deck run by hand at tt with output_enable held high,
+schematic, commit 42d1af2), and the mean over one exposure and readout has not been computed.
+
+The sequencer's rows come from its own testbench and flow, at one corner because they are RTL
+simulation and a timing run that covers the slow and fast Liberty corners itself.
+
+Model
+-----
+
+The behavioural model (doc/model.rst) follows a frame through the pedestal after wake, the
+integrator's transfer and lag, the store lag and injection, the hold, the read share and the column
+buffer, with every parameter fitted to short block runs at the same corner. It predicts the absolute
+column level of each frame of an eight-frame ramp record of 0 to 1.4 pC within 0.019 to 0.056 % of full
+scale of a transistor run of the same record (model_agreement, CI at f375614). Records too long for CI
+run on the model alone and are listed in doc/model.rst: linearity over 64 levels (0.019 % in 2 us
+and 1 us frames, curvature only), 100 wake-sleep cycles, a 2 ms hold at ff_hot (348 uV at worst) and
+frames whose charge ends before the store opens.
+
+Curves
+------
+
+The curves come from the model with parameters from block runs at tt, made by model/plots.py
+(``make model_plots``), and each plot says so.
+
+.. figure:: model_pedestal_wake.png
+
+   Pedestal against time after wake, from its value 24 us after wake.
+
+.. figure:: model_inl.png
+
+   Integral nonlinearity over 0 to 1.4 pC against the endpoint line, in 2 us and 1 us frames.
+
+.. figure:: model_noise_terms.png
+
+   Input-referred noise terms of the model at tt and 27 C. The noise row is judged at 70 C by the
+   noise bench.
+
+.. figure:: model_droop.png
+
+   Change of three held levels over a 2 ms hold asleep at 70 C, tt.
+
+Not built or not met
+--------------------
+
+- supply_step and supply_step_mismatch are missed at every corner and in every sample
+  (0.421 to 0.455 fC at the corners, 0.437 to 0.475 fC in the samples against 0.36 fC). vref moves by -89 to -150 uV per 100 mV of rail at DC, because
+  the wells of the vref follower pair sit on vdda, and the filters of the vref mirror gate and of vref
+  carry a step into the next frame (doc/failures.rst, Follower wells asleep and Reference from a
+  follower loop).
+- pedestal_settle is judged against a settled run whose shunts (rshunt 1e13) hold the filtered gate of
+  the vref mirror 24 to 35 uV low, which makes the figure about 0.1 fC better than a channel awake
+  for milliseconds would give (signoff/pending, wake_settled_shunt).
+- inl_1us (stretch) is missed in 1 us frames (0.538 to 0.989 %), because the integrator loop and store
+  path lag 7.4 to 11.4 ns together against the 3.5 ns that 1 us frames need.
+- The reading noise term is over its 900 e- share at ss_cold and fs_hot, inside the noise row.
+- bias_wake at ff, 70 C and 3.0 V gave no value (doc/crossings.rst).
+- The channel, at about 78,000 um2 with its sequencer, does not fit a 150 um pixel (see Area).
+- The flow's ``make lvs`` fails as installed and is not run, so the sequencer's layout is not checked
+  against its netlist.
+- CI takes longer than the 30 min it should (doc/run_time.rst).

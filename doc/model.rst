@@ -190,6 +190,8 @@ Every figure below is from the model bench run by ``signoff sim signoff/satin.to
 
 With the transistor record at ramp's options, at commit b1b0d2d, the bench gave 0.0246, 0.0190, 0.0560, 0.0267 and 0.0220 % FS at tt, ss_cold, ff_hot, sf_cold and fs_hot, in 136 to 160 s each with five runs sharing the machine, and the patched copy below gave 14.30 % FS at tt (signoff sim by hand, extracted integrator and storage bank, the other blocks schematic).
 
+The CI run on a clean clone at commit f375614 gave the same five figures, in 150 to 211 s a corner with eight runs sharing the machine, and the planted fault below gave 14.29 to 14.30 % FS at every corner.
+
 The planted fault tests/faults/store4_store5_crossed.patch crosses the store4 and store5 controls in satin_channel. The block runs do not use satin_channel, so the model is unchanged while the record's frames 4 and 5 trade slots. On a patched copy of the project the bench gave 14.30 % FS at tt (commit ed5b5e7), with frame 4 at +14.28 % FS and frame 5 at -14.30 % FS, and 14.29 % FS at ff_hot (commit 6c4fdd1, before the read run's controls were changed).
 
 Long records

@@ -51,3 +51,9 @@ def test_view_names_the_netlists(tmp_path):
     path = write(tmp_path / "values.csv", ["droop,tt temp=70,12.0,uV,schematic"])
     values = characteristics.load_values([f"{path}=extracted storage"])
     assert values["droop"][0][3] == "extracted storage"
+
+
+def test_samples_are_counted(tmp_path):
+    lines = ["droop,tt sample 1,12.0,uV,schematic", "droop,tt sample 2,14.0,uV,schematic"]
+    values = characteristics.load_values([write(tmp_path / "values.csv", lines)])
+    assert cells_of(characteristics.table("CI", ROWS, values))[6] == "tt, 2 samples"

@@ -13,30 +13,48 @@ satin-frame is an eight-frame integrating X-ray pixel channel on IHP SG13G2. A d
 
 ## Results
 
-Figures from `.ci/run` on a clean clone at commit 780e524 on 23 December 2026 (17:15 to 17:59 UTC, 2621 s on 8 cores, over the 30 min that CI should take; see signoff/pending, ci_wall_time). The run at commit 8052706 (18:30 to 19:17 UTC, 2793 s) gave the same figures and verdicts. The integrator and the storage bank are simulated from their extracted layouts, the bias, buffer and level shifters from their schematics. satin ended SIGNOFF OPEN, with everything that failed on the pending list, and satin_integrator and satin_storage each ended SIGNOFF PASS (DRC, LVS, their own two rows and, for the integrator, the planted missing via). The planted reference-switch fault was caught by pedestal_settle at every corner (5.7 to 65.2 fC).
+Figures from `.ci/run` on a clean clone at commit f375614 on 24 December 2026 (2182 s on 8 cores, over the 30 min that CI should take; doc/run_time.rst and signoff/pending, ci_wall_time). The integrator and the storage bank are simulated from their extracted layouts, the bias, buffer and level shifters from their schematics. satin ended SIGNOFF OPEN, with everything that failed on the pending list, and satin_integrator and satin_storage each ended SIGNOFF PASS (DRC, LVS, their own row and, for the integrator, the planted missing via). The four planted faults were caught: the reference switch on reset_b by pedestal_settle at every corner (4.6 to 52.4 fC), store4 and store5 crossed by model_agreement at every corner (14.29 to 14.30 % FS), frame 8 stored in slot 7 by the sequencer bench (9 failures), and the missing via on Cd by LVS. The datasheet is doc/datasheet.rst.
 
-| Row | Limit | Worst figure | Corner | View | Run | Status |
-|---|---|---|---|---|---|---|
-| function_typical | at least 8 frames | 8 frames | tt | extracted integrator and storage | CI at 780e524 | met |
-| function | at least 8 frames | 8 frames | all five | extracted integrator and storage | CI at 780e524 | met |
-| pedestal_settle | at most 0.36 fC | 0.220 fC | fs_hot | extracted integrator and storage | CI at 780e524 | met |
-| pedestal_settle_mismatch | at most 0.36 fC | 0.095 fC | tt, 8 samples | extracted integrator and storage | CI at 780e524 | met |
-| supply_step | at most 0.36 fC | 0.455 fC (0.419 at best, ss_cold) | tt | extracted integrator and storage | CI at 780e524 | unmet, pending |
-| supply_step_mismatch | at most 0.36 fC | 0.475 fC | tt, 8 samples | extracted integrator and storage | CI at 780e524 | unmet, pending |
-| inl | at most 0.5 % | 0.398 % | fs_hot | extracted integrator and storage | CI at 780e524 | met |
-| noise | at most 2200 e- | 1733 e- | fs_hot, 70 C | extracted integrator and storage | CI at 780e524 | met |
-| droop | at most 250 uV | 98 uV | fs_hot, 70 C | extracted integrator and storage | CI at 780e524 | met |
-| active_power | at most 0.66 mW | 0.634 mW | tt | extracted integrator and storage | CI at 780e524 | met |
-| sleep_current | at most 1 uA | 0.411 uA | tt | extracted integrator and storage | CI at 780e524 | met |
-| integrator_stability | at least 60 deg | 65.9 deg | ff_hot | extracted integrator and storage | CI at 780e524 | met |
-| buffer_stability | at least 60 deg | 70.8 deg | ff_hot | schematic | CI at 780e524 | met |
-| wake_startup | at most 2.5 us | 2.00 us | ss_cold | schematic | CI at 780e524 | met |
-| level_shifter_skew | at most 10 ns | 0.22 ns | fs_hot | schematic | CI at 780e524 | met |
-| read_settle | at most 50 uV | 14.8 uV | fs_hot | schematic | CI at 780e524 | met |
-| inl_1us (stretch) | at most 0.5 % | 0.99 % | fs_hot | extracted integrator and storage | CI at 780e524 | unmet |
-| gain_mismatch (stretch) | sigma at most 0.1 % | 0.0047 % | tt, 8 samples | extracted integrator and storage | CI at 780e524 | met |
+| Row | Limit | Worst figure | Corner | View | Status |
+|---|---|---|---|---|---|
+| function_typical | at least 8 frames | 8 frames | tt | extracted integrator and storage, other blocks schematic | met |
+| function | at least 8 frames | 8 frames | every corner | extracted integrator and storage, other blocks schematic | met |
+| pedestal_settle | at most 0.36 fC | 0.2217 fC | fs_hot | extracted integrator and storage, other blocks schematic | met |
+| pedestal_settle_mismatch | at most 0.36 fC | 0.09059 fC | tt, 8 samples (sample 8) | extracted integrator and storage, other blocks schematic | met |
+| supply_step | at most 0.36 fC | 0.4549 fC | tt | extracted integrator and storage, other blocks schematic | unmet, pending |
+| supply_step_mismatch | at most 0.36 fC | 0.4749 fC | tt, 8 samples (sample 2) | extracted integrator and storage, other blocks schematic | unmet, pending |
+| inl | at most 0.5 % | 0.4078 % | fs_hot | extracted integrator and storage, other blocks schematic | met |
+| noise | at most 2200 e- rms | 1733 e- rms | fs_hot, 70 C | extracted integrator and storage, other blocks schematic | met |
+| droop | at most 250 uV | 98 uV | fs_hot, 70 C | extracted integrator and storage, other blocks schematic | met |
+| active_power | at most 0.66 mW | 0.6338 mW | tt | extracted integrator and storage, other blocks schematic | met |
+| sleep_current | at most 1 uA | 0.4106 uA | tt | extracted integrator and storage, other blocks schematic | met |
+| integrator_stability | at least 60 deg | 65.85 deg | ff_hot | extracted integrator and storage, other blocks schematic | met |
+| buffer_stability | at least 60 deg | 70.75 deg | ff_hot | extracted integrator and storage, other blocks schematic | met |
+| wake_startup | at most 2.5 us | 2.004 us | ss_cold | extracted integrator and storage, other blocks schematic | met |
+| model_agreement | at most 0.3 % FS | 0.05597 % FS | ff_hot | extracted integrator and storage, other blocks schematic | met |
+| sequencer_bench | at most 0 | 0 | tt | RTL, Icarus | met |
+| sequencer_reset | at most 0 | 0 | tt | RTL, Icarus | met |
+| flow_setup_slack | at least 0 ns | 12.96 ns | tt | routed sequencer | met |
+| flow_hold_slack | at least 0 ns | 0.1212 ns | tt | routed sequencer | met |
+| flow_violations | at most 0 | 0 | tt | routed sequencer | met |
+| level_shifter_skew | at most 10 ns | 0.2165 ns | fs_hot | schematic | met |
+| read_settle | at most 50 uV | 14.8 uV | fs_hot | schematic | met |
+| inl_1us | at most 0.5 % | 0.9892 % | fs_hot | extracted integrator and storage, other blocks schematic | unmet (stretch) |
+| gain_mismatch | at most 0.1 % | 0.005167 % | tt, 8 samples | extracted integrator and storage, other blocks schematic | met (stretch) |
+| satin_integrator: integrator_stability | at least 60 deg | 65.2 deg | ff_hot | extracted satin_integrator alone | met |
+| satin_storage: droop | at most 250 uV | 36 uV | ss_cold, 70 C | extracted satin_storage alone | met |
 
-The largest noise term is the integrating term, the OTA and store path to the held node with kT/Cs (987 e- at fs_hot), with the reading term next (959 e-); vref is 490 to 530 e- over the corners (noise, CI at 780e524, extracted integrator and storage). With every block from its schematic, noise reads 1587 to 1644 e- at tt, ss_cold, ff_hot and sf_cold, and at fs_hot the schematic run's operating point failed and gave no value (signoff sim noise --schematic at commit 780e524). supply_step misses at every corner because the filters of the vref mirror gate and of vref carry a rail step into the next frame (doc/failures.rst, Reference from a follower loop). active_power is the channel while it integrates, with the column buffer disabled; while the buffer reads, the channel draws 1.15 mW (power deck run by hand at tt with output_enable held high, schematic, commit 42d1af2; doc/signal_path.rst). The model and the sequencer's own bench, reset test and flow are not built yet and stand in signoff/pending.
+The model agrees with the transistor ramp record within 0.019 to 0.056 % of full scale at tt, ss_cold, ff_hot, sf_cold and fs_hot (model_agreement, same run). Beside the transistor figures at tt it gives:
+
+| Quantity at tt | Model | Transistors |
+|---|---|---|
+| column gain of a 2 us frame | 496.1 mV/pC (record full scale over 1.4 pC) | 497.8 mV/pC (ramp) |
+| INL of the plain ramp | 0.019 % (curvature of each stage, 64 levels) | 0.030 % (ramp, inl_ramp_pct) |
+| 1.4 pC ending 300 ns before the store opens | 0.246 % above the ramp's line | 0.273 % (ramp, inl_early_charge_pct) |
+| pedestal 3 us after wake | 0.070 fC from its value 18.5 us after wake | 0.0785 fC from the settled run (wake) |
+| noise at 27 C | 1459 e- rms | noise is judged at 70 C only (1661 e- rms at tt) |
+
+The model's figures of INL, early charge and pedestal are from its long records at commit ed5b5e7 (doc/model.rst); the gain and noise from the model bench in the CI run. The largest noise terms are the integrating term, the OTA and store path to the held node with kT/Cs (987 e- at fs_hot), and the reading term (959 e-); vref is 490 to 530 e- over the corners (noise, same run). supply_step misses at every corner because vref moves with the rail at DC and the filters of the vref mirror gate and of vref carry a rail step into the next frame (doc/failures.rst, Follower wells asleep and Reference from a follower loop). active_power is the channel while it integrates, with the column buffer disabled; while the buffer reads, the channel draws 1.15 mW (power deck run by hand at tt with output_enable held high, schematic, commit 42d1af2; doc/signal_path.rst).
 
 ## Use
 
