@@ -78,8 +78,8 @@ while k < 8
 end
 
 * gain and pedestal fitted to the record itself, then frames within 2 % of full scale
-* a slot's own pedestal differs from the fitted one by well under a millivolt, against 2 % of full
-* scale near 14 mV, so the record needs no dark exposure of its own
+* the eight slots' dark reads spanned 0.21 mV at tt with a dark exposure of their own (exposure at
+* commit 4ba8cfe), against 2 % of full scale near 14 mV, so the record needs no dark exposure
 if ok > 0
   compose charge_pc values 0.2 1.4 0.6 1.0 0.0 1.2 0.4 0.8
   let charge_mean = mean(charge_pc)

@@ -10,24 +10,25 @@ sleeps with its frames held, and 3 us after it wakes it integrates a frame whose
 Design
 ------
 
-The integrator is a PMOS-input telescopic OTA with a wide-swing cascoded NMOS mirror load, taking
-120 uA. Its inverting input carries the detector, the 1.8 pF feedback capacitor Cf and a
+The integrator is a PMOS-input telescopic OTA with a wide-swing cascoded NMOS mirror load, with a tail
+of 120 uA by design. Its inverting input carries the detector, the 1.8 pF feedback capacitor Cf and a
 transmission-gate reset switch to the output. Its reference input (ref) carries an identical reset
 switch to vref, driven by the same level shifter, and a dummy capacitor Cd to vssa equal to Cf plus
 the detector. A charge that the switches, the wells or a rail step put on both inputs therefore
-appears as common mode, and the pedestal does not follow the bias or the supply.
+appears as common mode. What still reaches the pedestal from a rail step is the supply_step
+row, which is not met (see Not built or not met).
 
-vref (1.50 V at tt) is iref times a kit rppd resistor, referenced to vssa and filtered. A wake-up
+vref (1.504 V at tt, supply_step in the CI run at commit f375614, schematic satin_bias) is iref times a kit rppd resistor, referenced to vssa and filtered. A wake-up
 kick bypasses the filters for the first 2 us of each wake. vref_bus is a separate copy that resets
-the column bus before each read. Asleep, the bias is off, a keeper of about 0.2 uA holds vref inside
+the column bus before each read. Asleep, the bias is off, a keeper (0.23 uA on the rail in bias_wake at tt, CI at f375614, schematic) holds vref inside
 the signal range, reset and bus_reset stay closed and a sleep switch ties the integrator output to
 the keeper, so every open switch stays reverse-biased and the held frames keep their charge.
 
 Each of the eight frames is tracked on a 1 pF cap_cmim capacitor Cs through a store switch with
 half-size dummies on the held side. Every PMOS switch on a held node turns off at vhigh, about
 0.5 V above vref, to avoid gate-induced drain leakage into the held node. Before each read the bus is
-reset to vref_bus, and the read switch then shares Cs with the bus. A two-stage Miller follower of
-40 uA and 117 uA drives the column, and leaves it at high impedance while disabled, as an output shared
+reset to vref_bus, and the read switch then shares Cs with the bus. A two-stage Miller follower, sized for 40 uA and 117 uA,
+drives the column, and leaves it at high impedance while disabled, as an output shared
 with other channels must.
 
 Twenty-one cross-coupled level shifters take the 1.2 V controls of the sequencer to the 3.3 V
@@ -82,7 +83,7 @@ temperature                  0 to 70 C
 bias current iref            10 uA             from a current source on its own rail
 detector                     0.3 pF            leakage 5 pA at 25 C, doubling every 7 K
 column load                  2 pF
-full-scale charge            1.4 pC            0.78 V at the integrator output at tt
+full-scale charge            1.4 pC            0.78 V at the integrator output at tt (model block run, CI at f375614)
 clock                        50 MHz            20 ns a cycle
 ============================ ================= ==================================================
 
@@ -399,7 +400,7 @@ integrator's transfer and lag, the store lag and injection, the hold, the read s
 buffer, with every parameter fitted to short block runs at the same corner. It predicts the absolute
 column level of each frame of an eight-frame ramp record of 0 to 1.4 pC within 0.019 to 0.056 % of full
 scale of a transistor run of the same record (model_agreement, CI at f375614). Records too long for CI
-run on the model alone and are listed in doc/model.rst: linearity over 64 levels (0.019 % in 2 us
+run on the model alone and are listed in doc/model.rst (model, make targets at commit ed5b5e7): linearity over 64 levels (0.019 % in 2 us
 and 1 us frames, curvature only), 100 wake-sleep cycles, a 2 ms hold at ff_hot (348 uV at worst) and
 frames whose charge ends before the store opens.
 
@@ -430,17 +431,17 @@ Not built or not met
 --------------------
 
 - supply_step and supply_step_mismatch are missed at every corner and in every sample
-  (0.421 to 0.455 fC at the corners, 0.437 to 0.475 fC in the samples against 0.36 fC). vref moves by -89 to -150 uV per 100 mV of rail at DC, because
+  (0.421 to 0.455 fC at the corners, 0.437 to 0.475 fC in the samples against 0.36 fC). vref moves by -89 to -150 uV per 100 mV of rail at DC (supply_step, same run), because
   the wells of the vref follower pair sit on vdda, and the filters of the vref mirror gate and of vref
   carry a step into the next frame (doc/failures.rst, Follower wells asleep and Reference from a
   follower loop).
 - pedestal_settle is judged against a settled run whose shunts (rshunt 1e13) hold the filtered gate of
-  the vref mirror 24 to 35 uV low, which makes the figure about 0.1 fC better than a channel awake
+  the vref mirror 24 to 35 uV low (operating point of satin_bias alone, doc/failures.rst), which makes the figure about 0.1 fC better than a channel awake
   for milliseconds would give (signoff/pending, wake_settled_shunt).
 - inl_1us (stretch) is missed in 1 us frames (0.538 to 0.989 %), because the integrator loop and store
-  path lag 7.4 to 11.4 ns together against the 3.5 ns that 1 us frames need.
-- The reading noise term is over its 900 e- share at ss_cold and fs_hot, inside the noise row.
-- bias_wake at ff, 70 C and 3.0 V gave no value (doc/crossings.rst).
+  path lag 7.4 to 11.4 ns together (noise, CI at f375614) against the 3.5 ns that 1 us frames need.
+- The reading noise term is over its 900 e- share at ss_cold and fs_hot (929 and 959 e-, noise, CI at f375614), inside the noise row.
+- bias_wake at ff, 70 C and 3.0 V gave no value (make crossings at commit bc7e0fc, schematic, doc/crossings.rst), and the crossings have not been run since.
 - The channel, at about 78,000 um2 with its sequencer, does not fit a 150 um pixel (see Area).
 - The flow's ``make lvs`` fails as installed and is not run, so the sequencer's layout is not checked
   against its netlist.

@@ -45,7 +45,7 @@ The plan was reviewed by reading and hand calculation before design, and again l
    * - Long transients took minutes each without a time-step limit
      - medium
      - explicit tmax, reltol 1e-5 on small figures
-     - the wall time that .ci/run prints
+     - the wall time that .ci/run prints, and the core-seconds of each bench in doc/run_time.rst
    * - Each bus reset takes charge from the reference, so a dark frame read after full ones reads low, and a rising ramp hides it
      - medium
      - the bus is reset from vref_bus, a follower of its own fed ahead of the vref filter

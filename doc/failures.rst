@@ -208,7 +208,10 @@ Floating column in power and supply_step
   With the buffer's 8 pF on out merged beside the follower-loop reference, the asleep operating point of power failed at tt, and that of supply_step at ff_hot and in mismatch samples 2 and 7 (gmin and source stepping, then the transient operating point; signoff sim of the whole satin configuration on the merged design at commit 97ca29f, extracted integrator and storage bank), so active_power, sleep_current and supply_step gave no value there. A disabled buffer leaves out between off devices, and gmin equal to 1/rshunt did not help power. As in wake, both benches now start the column at 0 V as an initial condition, and power reads 0.634 mW and 0.411 uA at tt and supply_step 0.430 fC at ff_hot (signoff sim at one corner each, extracted integrator and storage bank; the same figures in the CI run at commit 780e524).
 
 Time points at the control edges
-  CI took 2621 s and 2793 s on 8 cores against 30 min, and satin's benches took about 17,000 core-seconds (CI runs at commits 780e524 and 8052706). In wake's first 8 us at tt each control edge took 200 to 700 time points, in steps of 30 to 50 ps for about 10 ns after the edge, while the quiet stretches ran at tmax (ngspice rusage on the bench's deck, extracted integrator and storage bank, the other blocks schematic). The step there is held by the truncation-error bound, not by Newton. With trtol 50 in place of the default 7 the same 8 us took 2048 time points against 3518, and the whole bench 7542 against 11,805. pedestal_error_fc moved from 0.0745 to 0.0765 fC at tt, supply_step's frames by under 1e-5 fC, droop not at all (12 uV at tt, 70 C), power not at all (0.634 mW, 0.411 uA) and the sigma of flat's frame_gain_dev_pct from 0.0052 to 0.0058 % over two samples (signoff sim at tt at commit 75b2cc5 with and without the option). ramp, at the default reltol of 1e-3, then stopped with 'timestep too small' at vdda, at 22.3 us at tt and 31.8 us at ss_cold, and with trtol 20 at 1.37 us at tt. With reltol 1e-4, as flat has it, ramp runs through at tt, ss_cold and fs_hot, and so does ramp_1us at ss_cold, now with steps of up to 50 ns, where at reltol 1e-3 it needed 10 ns (see Ramp across the buffer's slew). inl reads 0.2730 % at tt against 0.2732 % before, 0.2401 % at ss_cold and 0.4078 % at fs_hot (signoff sim at one corner each). Every transient bench of the channel and of the storage bank now runs at trtol 50. exposure's time points did not move with it, because there the 10 ns clock of the cosimulation sets the step, so exposure now reads one pattern exposure with its gain and pedestal fitted to the record, and no dark exposure (8 frames at every corner, worst frame 0.015 to 0.092 % of full scale, in 12,137 time points at tt against 23,890), and wake takes its gain frame straight after the frame 3 us after wake and no longer reads a frame 40 us after wake, which no row judged (4358 time points against 11,805). At reltol 1e-5, trtol 200 takes another third of the time points off wake and supply_step (3067 against 4358 and 5498 against 8328 at tt), and moved pedestal_error_fc by at most 0.011 fC (0.0183 against 0.0073 fC at ss_cold) and supply_step's figure by at most 0.004 fC (0.434 against 0.430 fC at ff_hot) from the figures at trtol 50 (signoff sim at each corner at commit 00027fb, against the CI run at that commit). At reltol 1e-4, trtol 200 stopped ramp at tt and ss_cold, flat in both of two samples and the model's transistor record with 'timestep too small' at vdda (signoff sim at tt), so those keep trtol 50, and wake, supply_step, droop, power and bias_wake take 200.
+  CI took 2621 s and 2793 s on 8 cores against 30 min, and satin's benches took about 17,000 core-seconds (CI runs at commits 780e524 and 8052706). In wake's first 8 us at tt each control edge took 200 to 700 time points, in steps of 30 to 50 ps for about 10 ns after the edge, while the quiet stretches ran at tmax (ngspice rusage on the bench's deck, extracted integrator and storage bank, the other blocks schematic). The step there is held by the truncation-error bound, not by Newton. With trtol 50 in place of the default 7 the same 8 us took 2048 time points against 3518, and the whole bench 7542 against 11,805. pedestal_error_fc moved from 0.0745 to 0.0765 fC at tt, supply_step's frames by under 1e-5 fC, droop not at all (12 uV at tt, 70 C), power not at all (0.634 mW, 0.411 uA) and the sigma of flat's frame_gain_dev_pct from 0.0052 to 0.0058 % over two samples (signoff sim at tt at commit 75b2cc5 with and without the option). ramp, at the default reltol of 1e-3, then stopped with 'timestep too small' at vdda, at 22.3 us at tt and 31.8 us at ss_cold, and with trtol 20 at 1.37 us at tt. With reltol 1e-4, as flat has it, ramp runs through at tt, ss_cold and fs_hot, and so does ramp_1us at ss_cold, now with steps of up to 50 ns, where at reltol 1e-3 it needed 10 ns (see Ramp across the buffer's slew). inl reads 0.2730 % at tt against 0.2732 % before, 0.2401 % at ss_cold and 0.4078 % at fs_hot (signoff sim at one corner each on the decks of commit a4294f1, extracted integrator and storage bank, the other blocks schematic). Every transient bench of the channel and of the storage bank now runs at trtol 50. exposure's time points did not move with it, because there the 10 ns clock of the cosimulation sets the step, so exposure now reads one pattern exposure with its gain and pedestal fitted to the record, and no dark exposure (8 frames at every corner, worst frame 0.015 to 0.092 % of full scale, in 12,137 time points at tt against 23,890, signoff sim at each corner on the decks of commit a4294f1, extracted integrator and storage bank), and wake takes its gain frame straight after the frame 3 us after wake and no longer reads a frame 40 us after wake, which no row judged (4358 time points against 11,805). At reltol 1e-5, trtol 200 takes another third of the time points off wake and supply_step (3067 against 4358 and 5498 against 8328 at tt), and moved pedestal_error_fc by at most 0.011 fC (0.0183 against 0.0073 fC at ss_cold) and supply_step's figure by at most 0.004 fC (0.434 against 0.430 fC at ff_hot) from the figures at trtol 50 (signoff sim at each corner at commit 00027fb, against the CI run at that commit). At reltol 1e-4, trtol 200 stopped ramp at tt and ss_cold, flat in both of two samples and the model's transistor record with 'timestep too small' at vdda (signoff sim at tt), so those keep trtol 50, and wake, supply_step, droop, power and bias_wake take 200.
 
 Model droop from the read run
   The model first took each held node's droop from its drift during the hold of the read block run. That drift is not leakage: it follows the recovery of vhigh and the switch gates after each store edge, and the model then predicted about 0.6 mV more change over a 100 us hold than the droop bench reads (model bench and droop at tt, by hand). Droop now comes from a leakage operating point of its own, in which a source holds each held node at a level and its current is read, awake and asleep, at the corner's temperature and at 70 C (benches/model_leakage.sp). That run needs abstol 1e-14 and reltol 1e-5, because at fs_hot the awake operating point otherwise converged to a state with the bias off.
+
+State register recoded by synthesis
+  The stock flow's yosys recoded the sequencer's phase register to one-hot, which gave 46 flip-flops in place of the RTL's 38 and renamed the state bits (flow/run by hand). The flow now skips yosys's state-machine pass (SYNTH_ARGS = -nofsm in flow/config.mk), so the four phase bits keep their encoding and names, and the RTL is unchanged.
