@@ -64,17 +64,15 @@ def check_log(text, name):
             raise SimulationError(f"{name}: ngspice reported '{line.strip()}'")
 
 
-def run(deck_text, name, directory, timeout=900):
+def run(deck_text, name, directory):
     """Run one deck in its own folder under directory; return the folder and the log text."""
     folder = Path(directory) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
+    # no wall-clock limit here: signoff's own bench time-out bounds the command, and a limit in seconds
+    # would fail on a slower or busier machine
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:

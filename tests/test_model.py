@@ -302,7 +302,7 @@ def test_agreement_without_a_swing_fails():
 def test_run_returns_the_log_of_a_finished_deck(tmp_path):
     from model.spice import run
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho \"middle = $&v(b)\"\n.endc\n.end\n"
-    _, log = run(deck, "divider", tmp_path, timeout=60)
+    _, log = run(deck, "divider", tmp_path)
     assert read_figures(log, ["middle"])["middle"] == pytest.approx(0.5)
 
 
@@ -310,4 +310,4 @@ def test_run_of_a_broken_deck_fails(tmp_path):
     from model.spice import run
     deck = "broken\nx1 a 0 no_such_subcircuit\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SimulationError):
-        run(deck, "broken", tmp_path, timeout=60)
+        run(deck, "broken", tmp_path)
