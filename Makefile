@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 	signoff sim signoff/satin.toml exposure --corner tt
 
-CONTROLS := ramp ramp_1us flat model
+CONTROLS := ramp ramp_1us flat model power
 build: $(BUILD)/benches/satin_bench_sequencer.vvp $(BUILD)/benches/satin_clock.txt \
 	$(CONTROLS:%=$(BUILD)/benches/%_controls.spice)
 
@@ -31,6 +31,7 @@ RECORD_ramp_1us := +frame_cycles=50 +stop=68000 +exposure1=1000 +readout1=14000 
 RECORD_flat := +frame_cycles=100 +stop=62000 +exposure1=1000 +readout1=22000 \
 	+exposure2=31400 +readout2=52400
 RECORD_model := +frame_cycles=100 +stop=32000 +exposure1=1000 +readout1=22000
+RECORD_power := +frame_cycles=100 +stop=32000 +exposure1=1000 +readout1=22000
 
 $(BUILD)/benches/satin_controls_record.vvp: benches/satin_controls_record.sv rtl/satin_sequencer.sv
 	mkdir -p $(dir $@)

@@ -1,4 +1,4 @@
-satin-frame power: analog rail power while integrating, supply current asleep
+satin-frame power: analog rail power while integrating, while reading and over an exposure and its readout, supply current asleep
 .include ../cells/satin_channel.spice
 .include ../cells/satin_level_shifter.spice
 .include ../cells/satin_bias.spice
@@ -26,47 +26,12 @@ ccolumn out 0 2p
 xiref iref_source irail satin_iref_source
 viref_sense iref_source iref 0
 
-* controls, wake at 1 us, eight 2 us frames from 4 us, asleep again at 21.56 us
-va_sleep a_sleep 0 pwl(0 {vddl} 1u {vddl} 1.001u 0 21.56u 0 21.561u {vddl})
-va_kick a_kick 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-va_reset a_reset 0 pwl(0 {vddl} 4u {vddl} 4.001u 0 6.02u 0 6.021u {vddl} 6.22u {vddl} 6.221u 0
-+ 8.24u 0 8.241u {vddl} 8.44u {vddl} 8.441u 0 10.46u 0 10.461u {vddl} 10.66u {vddl} 10.661u 0
-+ 12.68u 0 12.681u {vddl} 12.88u {vddl} 12.881u 0 14.9u 0 14.901u {vddl} 15.1u {vddl} 15.101u 0
-+ 17.12u 0 17.121u {vddl} 17.32u {vddl} 17.321u 0 19.34u 0 19.341u {vddl} 19.54u {vddl} 19.541u 0
-+ 21.56u 0 21.561u {vddl})
-va_store1 a_store1 0 pwl(0 0 3.82u 0 3.821u {vddl} 6u {vddl} 6.001u 0)
-va_store2 a_store2 0 pwl(0 0 6.04u 0 6.041u {vddl} 8.22u {vddl} 8.221u 0)
-va_store3 a_store3 0 pwl(0 0 8.26u 0 8.261u {vddl} 10.44u {vddl} 10.441u 0)
-va_store4 a_store4 0 pwl(0 0 10.48u 0 10.481u {vddl} 12.66u {vddl} 12.661u 0)
-va_store5 a_store5 0 pwl(0 0 12.7u 0 12.701u {vddl} 14.88u {vddl} 14.881u 0)
-va_store6 a_store6 0 pwl(0 0 14.92u 0 14.921u {vddl} 17.1u {vddl} 17.101u 0)
-va_store7 a_store7 0 pwl(0 0 17.14u 0 17.141u {vddl} 19.32u {vddl} 19.321u 0)
-va_store8 a_store8 0 pwl(0 0 19.36u 0 19.361u {vddl} 21.54u {vddl} 21.541u 0)
+* sequencer, recorded from the RTL and played as PWL: exposure at 1 us, asleep near 21.87 us,
+* readout at 22 us, asleep again near 31.23 us
+.include ../build/benches/power_controls.spice
 
-xb_sleep sleep a_sleep vddl 0 sg13g2_buf_1
-xb_kick kick a_kick vddl 0 sg13g2_buf_1
-xb_reset reset a_reset vddl 0 sg13g2_buf_1
-xb_store1 store1 a_store1 vddl 0 sg13g2_buf_1
-xb_store2 store2 a_store2 vddl 0 sg13g2_buf_1
-xb_store3 store3 a_store3 vddl 0 sg13g2_buf_1
-xb_store4 store4 a_store4 vddl 0 sg13g2_buf_1
-xb_store5 store5 a_store5 vddl 0 sg13g2_buf_1
-xb_store6 store6 a_store6 vddl 0 sg13g2_buf_1
-xb_store7 store7 a_store7 vddl 0 sg13g2_buf_1
-xb_store8 store8 a_store8 vddl 0 sg13g2_buf_1
-xb_read1 read1 0 vddl 0 sg13g2_buf_1
-xb_read2 read2 0 vddl 0 sg13g2_buf_1
-xb_read3 read3 0 vddl 0 sg13g2_buf_1
-xb_read4 read4 0 vddl 0 sg13g2_buf_1
-xb_read5 read5 0 vddl 0 sg13g2_buf_1
-xb_read6 read6 0 vddl 0 sg13g2_buf_1
-xb_read7 read7 0 vddl 0 sg13g2_buf_1
-xb_read8 read8 0 vddl 0 sg13g2_buf_1
-xb_bus_reset bus_reset vddl vddl 0 sg13g2_buf_1
-xb_output_enable output_enable 0 vddl 0 sg13g2_buf_1
-
-* 0.35 uA through the whole exposure gives 0.7 pC a frame
-isignal 0 in pwl(0 0 3.99u 0 3.991u 0.35u 21.55u 0.35u 21.551u 0)
+* 0.35 uA through the eight frames gives 0.7 pC a frame
+isignal 0 in pwl(0 0 4.01u 0 4.011u 0.35u 21.56u 0.35u 21.561u 0)
 
 * held nodes start at a full-scale level, so that precharge is exercised
 .ic v(xchannel.xstorage.held1)=0.75 v(xchannel.xstorage.held2)=0.75 v(xchannel.xstorage.held3)=0.75
@@ -86,40 +51,50 @@ isignal 0 in pwl(0 0 3.99u 0 3.991u 0.35u 21.55u 0.35u 21.551u 0)
 
 .control
 set num_threads=1
-save vdda irail vdda_source#branch viref_sense#branch
-tran 1n 32u 0 20n
+save vdda irail vdda_source#branch viref_sense#branch sleep reset output_enable
++ store1 store2 store3 store4 store5 store6 store7 store8
+tran 1n 41.5u 0 20n
 
 let i_vdda = -i(vdda_source)
 let i_iref = i(viref_sense)
 let p_vdda = v(vdda) * i_vdda
 let p_iref = v(irail) * i_iref
+let p_rail = p_vdda + p_iref
 let ok = 1
 let time_end = time[length(time) - 1]
-if time_end < 31.99u
+if time_end < 41.49u
   echo "power: the transient stopped at $&time_end s"
   let ok = 0
 end
 
-* asleep before the wake and 8 us after the exposure
+* asleep before the exposure and 8 us after the readout
 let vdda_before = -1
 let iref_before = -1
 let vdda_after = -1
 let iref_after = -1
 meas tran vdda_before avg i_vdda from=0.2u to=0.95u
 meas tran iref_before avg i_iref from=0.2u to=0.95u
-meas tran vdda_after avg i_vdda from=29.5u to=31.5u
-meas tran iref_after avg i_iref from=29.5u to=31.5u
+meas tran vdda_after avg i_vdda from=39.2u to=41.2u
+meas tran iref_after avg i_iref from=39.2u to=41.2u
 if vdda_before < -0.5 or iref_before < -0.5 or vdda_after < -0.5 or iref_after < -0.5
   let ok = 0
 end
 
-* integration windows of the eight frames
+* integration windows of the eight frames, from reset opening to store k opening
 let power_vdda = 0
 let power_iref = 0
-let k = 0
-while k < 8
-  let window_start = 4u + 2.22u * k
-  let window_stop = window_start + 2u
+let k = 1
+while k <= 8
+  let window_start = -1
+  let window_stop = -1
+  meas tran window_start when v(reset)=0.6 fall=$&k
+  meas tran window_stop when v(store$&k)=0.6 fall=1
+  if window_start < 0 or window_stop < window_start + 1.9u or window_stop > window_start + 2.1u
+    echo "power: integration window $&k from $&window_start to $&window_stop s"
+    let ok = 0
+    let window_start = 0
+    let window_stop = 1u
+  end
   let frame_vdda = -1
   let frame_iref = -1
   meas tran frame_vdda avg p_vdda from=$&window_start to=$&window_stop
@@ -130,6 +105,48 @@ while k < 8
   let power_vdda = power_vdda + frame_vdda / 8
   let power_iref = power_iref + frame_iref / 8
   let k = k + 1
+end
+
+* readout, while output_enable is high
+let read_start = -1
+let read_stop = -1
+meas tran read_start when v(output_enable)=0.6 rise=1
+meas tran read_stop when v(output_enable)=0.6 fall=1
+if read_start < 20u or read_stop < read_start + 5u
+  echo "power: output_enable high from $&read_start to $&read_stop s"
+  let ok = 0
+  let read_start = 0
+  let read_stop = 1u
+end
+let reading = -1
+meas tran reading avg p_rail from=$&read_start to=$&read_stop
+
+* awake through the exposure and through its readout, from each wake to the next sleep
+let awake_energy = 0
+let awake_time = 0
+let k = 1
+while k <= 2
+  let wake_at = -1
+  let sleep_at = -1
+  meas tran wake_at when v(sleep)=0.6 fall=$&k
+  meas tran sleep_at when v(sleep)=0.6 rise=$&k
+  if wake_at < 0 or sleep_at < wake_at + 5u
+    echo "power: awake phase $&k from $&wake_at to $&sleep_at s"
+    let ok = 0
+    let wake_at = 0
+    let sleep_at = 1u
+  end
+  let phase_energy = -1
+  meas tran phase_energy integ p_rail from=$&wake_at to=$&sleep_at
+  if phase_energy < 0
+    let ok = 0
+  end
+  let awake_energy = awake_energy + phase_energy
+  let awake_time = awake_time + sleep_at - wake_at
+  let k = k + 1
+end
+if reading < 0
+  let ok = 0
 end
 
 if ok > 0
@@ -146,6 +163,8 @@ if ok > 0
   let active_vdda_mw = 1e3 * power_vdda
   let active_iref_mw = 1e3 * power_iref
   let active_mw = active_vdda_mw + active_iref_mw
+  let reading_mw = 1e3 * reading
+  let awake_mean_mw = 1e3 * awake_energy / awake_time
   echo "sleep_before_vdda_ua = $&sleep_before_vdda_ua"
   echo "sleep_before_iref_ua = $&sleep_before_iref_ua"
   echo "sleep_after_vdda_ua = $&sleep_after_vdda_ua"
@@ -154,6 +173,8 @@ if ok > 0
   echo "active_vdda_mw = $&active_vdda_mw"
   echo "active_iref_mw = $&active_iref_mw"
   echo "active_mw = $&active_mw"
+  echo "reading_mw = $&reading_mw"
+  echo "awake_mean_mw = $&awake_mean_mw"
 else
   echo "power: a measure failed, no figure"
 end
