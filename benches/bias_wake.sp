@@ -31,10 +31,10 @@ cw_sleep_b sleep_b 0 10f
 cw_kick kick 0 10f
 cw_kick_b kick_b 0 10f
 
-xdut iref vref vref_bus vbp sleep sleep_b kick kick_b vdda 0 satin_bias
+xdut iref vref vref_bus vbp vbp_ota ota_sleep ota_sleep_b sleep sleep_b kick kick_b 0 vdda vdda 0 satin_bias
 
 * vbp consumers, drains held at 1.5 V
-xtail dtail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6
+xtail dtail vbp_ota vdda vdda sg13_hv_pmos w=60u l=2u ng=6
 xbuf1 dbuf1 vbp vdda vdda sg13_hv_pmos w=5u l=2u
 xbuf2 dbuf2 vbp vdda vdda sg13_hv_pmos w=25u l=2u ng=3
 vtail dtail hold 0

@@ -13,7 +13,7 @@ rdda vdda_s vdda 1
 
 * bias and reference, awake with kick released
 xiref iref irail satin_iref_source
-xbias iref vref vref_bus vbp 0 vdda 0 vdda vdda 0 satin_bias
+xbias iref vref vref_bus vbp vbp_ota ota_sleep ota_sleep_b 0 vdda 0 vdda 0 vdda vdda 0 satin_bias
 
 * reset control at rail levels, closed for the operating point
 vreset reset 0 {vdd}
@@ -23,7 +23,7 @@ vreset_b reset_b 0 0
 cdetector inn 0 0.3p
 
 * integrator with the tian probe between out and fb
-xintegrator inn ref vref out fb reset reset_b 0 vdda vbp vdda 0 satin_integrator
+xintegrator inn ref vref out fb reset reset_b 0 vdda vbp_ota vdda 0 satin_integrator
 vprobe out fb dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
 

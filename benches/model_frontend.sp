@@ -15,8 +15,8 @@ xls_kick kick kick_h kick_hb vddl vdda 0 satin_level_shifter
 xls_reset reset reset_h reset_hb vddl vdda 0 satin_level_shifter
 
 * bias, integrator, detector and iref
-xbias iref vref vref_bus vbp sleep_h sleep_hb kick_h kick_hb vdda 0 satin_bias
-xintegrator in ref vref integrator_out integrator_out reset_h reset_hb sleep_h sleep_hb vbp vdda 0 satin_integrator
+xbias iref vref vref_bus vbp vbp_ota ota_sleep ota_sleep_b sleep_h sleep_hb kick_h kick_hb 0 vdda vdda 0 satin_bias
+xintegrator in ref vref integrator_out integrator_out reset_h reset_hb ota_sleep ota_sleep_b vbp_ota vdda 0 satin_integrator
 xdetector in 0 satin_detector
 xiref iref irail satin_iref_source
 .include frontend_signal.spice

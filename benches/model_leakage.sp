@@ -7,7 +7,7 @@ vdda_source vdda_s 0 {vdd}
 rdda vdda_s vdda 1
 
 * bias, awake or asleep, with its keeper
-xbias iref vref vref_bus vbp sleep_h sleep_hb 0 vdda vdda 0 satin_bias
+xbias iref vref vref_bus vbp vbp_ota ota_sleep ota_sleep_b sleep_h sleep_hb 0 vdda 0 vdda vdda 0 satin_bias
 xiref iref irail satin_iref_source
 vsleep sleep_h 0 0
 vsleep_b sleep_hb 0 {vdd}

@@ -6,9 +6,9 @@ vdda_source vdda_s 0 {vdd}
 rdda vdda_s vdda 1
 
 * bias awake, integrator with reset open, detector without its dc leakage
-xbias iref vref vref_bus vbp 0 vdda 0 vdda vdda 0 satin_bias
+xbias iref vref vref_bus vbp vbp_ota ota_sleep ota_sleep_b 0 vdda 0 vdda 0 vdda vdda 0 satin_bias
 xiref iref irail satin_iref_source
-xintegrator in ref vref integrator_out integrator_out 0 vdda 0 vdda vbp vdda 0 satin_integrator
+xintegrator in ref vref integrator_out integrator_out 0 vdda 0 vdda vbp_ota vdda 0 satin_integrator
 cdetector in 0 0.3p
 isignal 0 in dc 0 ac 1
 

@@ -6,7 +6,7 @@ vdda_source vdda_s 0 {vdd}
 rdda vdda_s vdda 1
 
 * bias awake
-xbias iref vref vref_bus vbp 0 vdda 0 vdda vdda 0 satin_bias
+xbias iref vref vref_bus vbp vbp_ota ota_sleep ota_sleep_b 0 vdda 0 vdda vdda 0 vdda 0 satin_bias
 xiref iref irail satin_iref_source
 xc_reference vref 0 cap_cmim w=37.36u l=37.36u
 

@@ -124,7 +124,7 @@ foreach state reset integrating reading
   * replicas onto this state's operating point
   let level = v(vdda)
   alter vcopy_vdda dc = $&level
-  let level = v(xchannel.vbp)
+  let level = v(xchannel.vbp_ota)
   alter vcopy_vbp dc = $&level
   let level = v(in)
   alter vcopy_inn dc = $&level
@@ -158,16 +158,20 @@ foreach state reset integrating reading
   let offset = 1e3*(v(xchannel.integrator_out)-v(xchannel.vref))
   let settle = 1e3*(v(xchannel.xbias.drive)-v(xchannel.vref))
   let margin = 1e3
-  foreach device $integrator_pmos
-    let headroom = 1e3*(@n.xreplica.{$device}.nsg13_hv_pmos[vds]-@n.xreplica.{$device}.nsg13_hv_pmos[vdss])
-    if headroom < margin
-      let margin = headroom
+
+  * the integrator sleeps while the buffer reads, so its devices are checked in reset and integrating only
+  if k < 2
+    foreach device $integrator_pmos
+      let headroom = 1e3*(@n.xreplica.{$device}.nsg13_hv_pmos[vds]-@n.xreplica.{$device}.nsg13_hv_pmos[vdss])
+      if headroom < margin
+        let margin = headroom
+      end
     end
-  end
-  foreach device $integrator_nmos
-    let headroom = 1e3*(@n.xreplica.{$device}.nsg13_hv_nmos[vds]-@n.xreplica.{$device}.nsg13_hv_nmos[vdss])
-    if headroom < margin
-      let margin = headroom
+    foreach device $integrator_nmos
+      let headroom = 1e3*(@n.xreplica.{$device}.nsg13_hv_nmos[vds]-@n.xreplica.{$device}.nsg13_hv_nmos[vdss])
+      if headroom < margin
+        let margin = headroom
+      end
     end
   end
   if k = 2

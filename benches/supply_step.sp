@@ -7,9 +7,9 @@ satin-frame supply_step: pedestal shift for a 100 mV, 5 ns analog-rail step duri
 .include ../cells/satin_buffer.spice
 .include satin_fixture.spice
 
-* rails through 1 ohm, vdda steps down at 10.92 us and back up at 16.84 us
-vdda_source vdda_s 0 pwl(0 {vdd} 10.92u {vdd} 10.925u {vdd - 0.1}
-+ 16.84u {vdd - 0.1} 16.845u {vdd})
+* rails through 1 ohm, vdda steps down at 19.36 us and back up at 42.16 us
+vdda_source vdda_s 0 pwl(0 {vdd} 19.36u {vdd} 19.365u {vdd - 0.1}
++ 42.16u {vdd - 0.1} 42.165u {vdd})
 rdda vdda_s vdda 1
 vddl_source vddl_s 0 {vddl}
 rddl vddl_s vddl 1
@@ -22,49 +22,68 @@ xdetector in 0 satin_detector
 xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
-* controls, wake at 1 us, every frame in slot 1 and read at once
+* controls, four exposures of three frames in the sequencer's slot order, each read at once and then
+* asleep, since the integrator sleeps while the column buffer reads and a frame must follow a wake with kick
+* exposure 1: 1.0 pC in slot 1 and dark frames at the rail as set
+* exposure 2: the rail steps down halfway through slot 2 and stays down through slot 3 and the read
+* exposure 3: dark frames at the lower rail
+* exposure 4: the rail steps back up halfway through slot 2
+* a stepped frame and the frame after it are compared with the same slot of the exposure before, whose
+* rail did not step, so that the wake and slot pedestals cancel
 * output_enable rises 300 ns before bus_reset opens, so that the column buffer has settled
-* on the reset bus when read1 closes
-* frames: 1.0 pC, reference, step down, next, step up, next
-* the frame after a falling step is the reference of the rising one
+* on the reset bus when the first read closes
 * the 1.0 pC frame takes the first read after wake, whose column starts from its sleep level
-va_sleep a_sleep 0 pwl(0 {vddl} 1u {vddl} 1.001u 0)
-va_kick a_kick 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-va_reset a_reset 0 pwl(0 {vddl} 4u {vddl} 4.001u 0 6.02u 0 6.021u {vddl} 6.96u {vddl} 6.961u 0
-+ 8.98u 0 8.981u {vddl} 9.92u {vddl} 9.921u 0 11.94u 0 11.941u {vddl} 12.88u {vddl} 12.881u 0
-+ 14.9u 0 14.901u {vddl} 15.84u {vddl} 15.841u 0 17.86u 0 17.861u {vddl} 18.8u {vddl} 18.801u 0
-+ 20.82u 0 20.821u {vddl})
-va_store1 a_store1 0 pwl(0 0 3.82u 0 3.821u {vddl} 6u {vddl} 6.001u 0 6.78u 0 6.781u {vddl}
-+ 8.96u {vddl} 8.961u 0 9.74u 0 9.741u {vddl} 11.92u {vddl} 11.921u 0 12.7u 0 12.701u {vddl}
-+ 14.88u {vddl} 14.881u 0 15.66u 0 15.661u {vddl} 17.84u {vddl} 17.841u 0 18.62u 0 18.621u {vddl}
-+ 20.8u {vddl} 20.801u 0)
-va_read1 a_read1 0 pwl(0 0 6.36u 0 6.361u {vddl} 6.76u {vddl} 6.761u 0 9.32u 0 9.321u {vddl}
-+ 9.72u {vddl} 9.721u 0 12.28u 0 12.281u {vddl} 12.68u {vddl} 12.681u 0 15.24u 0 15.241u {vddl}
-+ 15.64u {vddl} 15.641u 0 18.2u 0 18.201u {vddl} 18.6u {vddl} 18.601u 0 21.16u 0 21.161u {vddl}
-+ 21.56u {vddl} 21.561u 0)
-va_bus_reset a_bus_reset 0 pwl(0 {vddl} 6.34u {vddl} 6.341u 0 6.78u 0 6.781u {vddl} 9.3u {vddl}
-+ 9.301u 0 9.74u 0 9.741u {vddl} 12.26u {vddl} 12.261u 0 12.7u 0 12.701u {vddl} 15.22u {vddl}
-+ 15.221u 0 15.66u 0 15.661u {vddl} 18.18u {vddl} 18.181u 0 18.62u 0 18.621u {vddl} 21.14u {vddl}
-+ 21.141u 0 21.58u 0 21.581u {vddl})
-va_output_enable a_output_enable 0 pwl(0 0 6.04u 0 6.041u {vddl} 6.78u {vddl} 6.781u 0 9u 0
-+ 9.001u {vddl} 9.74u {vddl} 9.741u 0 11.96u 0 11.961u {vddl} 12.7u {vddl} 12.701u 0 14.92u 0
-+ 14.921u {vddl} 15.66u {vddl} 15.661u 0 17.88u 0 17.881u {vddl} 18.62u {vddl} 18.621u 0 20.84u 0
-+ 20.841u {vddl} 21.58u {vddl} 21.581u 0)
+va_sleep a_sleep 0 pwl(0 {vddl} 1u {vddl} 1.001u 0 13u 0 13.001u {vddl} 13.14u {vddl} 13.141u 0 24.4u 0
++ 24.401u {vddl} 24.54u {vddl} 24.541u 0 35.8u 0 35.801u {vddl} 35.94u {vddl} 35.941u 0)
+va_kick a_kick 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0 13.14u 0 13.141u {vddl} 15.14u {vddl}
++ 15.141u 0 24.54u 0 24.541u {vddl} 26.54u {vddl} 26.541u 0 35.94u 0 35.941u {vddl} 37.94u {vddl}
++ 37.941u 0)
+va_reset a_reset 0 pwl(0 {vddl} 4u {vddl} 4.001u 0 6.02u 0 6.021u {vddl} 6.22u {vddl} 6.221u 0 8.24u 0
++ 8.241u {vddl} 8.44u {vddl} 8.441u 0 10.46u 0 10.461u {vddl} 16.14u {vddl} 16.141u 0 18.16u 0
++ 18.161u {vddl} 18.36u {vddl} 18.361u 0 20.38u 0 20.381u {vddl} 20.58u {vddl} 20.581u 0 22.6u 0
++ 22.601u {vddl} 27.54u {vddl} 27.541u 0 29.56u 0 29.561u {vddl} 29.76u {vddl} 29.761u 0 31.78u 0
++ 31.781u {vddl} 31.98u {vddl} 31.981u 0 34u 0 34.001u {vddl} 38.94u {vddl} 38.941u 0 40.96u 0
++ 40.961u {vddl} 41.16u {vddl} 41.161u 0 43.18u 0 43.181u {vddl} 43.38u {vddl} 43.381u 0 45.4u 0
++ 45.401u {vddl})
+va_store1 a_store1 0 pwl(0 0 3.82u 0 3.821u {vddl} 6u {vddl} 6.001u 0 15.96u 0 15.961u {vddl}
++ 18.14u {vddl} 18.141u 0 27.36u 0 27.361u {vddl} 29.54u {vddl} 29.541u 0 38.76u 0 38.761u {vddl}
++ 40.94u {vddl} 40.941u 0)
+va_store2 a_store2 0 pwl(0 0 6.04u 0 6.041u {vddl} 8.22u {vddl} 8.221u 0 18.18u 0 18.181u {vddl}
++ 20.36u {vddl} 20.361u 0 29.58u 0 29.581u {vddl} 31.76u {vddl} 31.761u 0 40.98u 0 40.981u {vddl}
++ 43.16u {vddl} 43.161u 0)
+va_store3 a_store3 0 pwl(0 0 8.26u 0 8.261u {vddl} 10.44u {vddl} 10.441u 0 20.4u 0 20.401u {vddl}
++ 22.58u {vddl} 22.581u 0 31.8u 0 31.801u {vddl} 33.98u {vddl} 33.981u 0 43.2u 0 43.201u {vddl}
++ 45.38u {vddl} 45.381u 0)
+va_read1 a_read1 0 pwl(0 0 10.8u 0 10.801u {vddl} 11.2u {vddl} 11.201u 0)
+va_read2 a_read2 0 pwl(0 0 11.54u 0 11.541u {vddl} 11.94u {vddl} 11.941u 0 22.94u 0 22.941u {vddl}
++ 23.34u {vddl} 23.341u 0 34.34u 0 34.341u {vddl} 34.74u {vddl} 34.741u 0 45.74u 0 45.741u {vddl}
++ 46.14u {vddl} 46.141u 0)
+va_read3 a_read3 0 pwl(0 0 12.28u 0 12.281u {vddl} 12.68u {vddl} 12.681u 0 23.68u 0 23.681u {vddl}
++ 24.08u {vddl} 24.081u 0 35.08u 0 35.081u {vddl} 35.48u {vddl} 35.481u 0 46.48u 0 46.481u {vddl}
++ 46.88u {vddl} 46.881u 0)
+va_bus_reset a_bus_reset 0 pwl(0 {vddl} 10.78u {vddl} 10.781u 0 11.22u 0 11.221u {vddl} 11.52u {vddl}
++ 11.521u 0 11.96u 0 11.961u {vddl} 12.26u {vddl} 12.261u 0 12.7u 0 12.701u {vddl} 22.92u {vddl} 22.921u 0
++ 23.36u 0 23.361u {vddl} 23.66u {vddl} 23.661u 0 24.1u 0 24.101u {vddl} 34.32u {vddl} 34.321u 0 34.76u 0
++ 34.761u {vddl} 35.06u {vddl} 35.061u 0 35.5u 0 35.501u {vddl} 45.72u {vddl} 45.721u 0 46.16u 0
++ 46.161u {vddl} 46.46u {vddl} 46.461u 0 46.9u 0 46.901u {vddl})
+va_output_enable a_output_enable 0 pwl(0 0 10.48u 0 10.481u {vddl} 12.7u {vddl} 12.701u 0 22.62u 0
++ 22.621u {vddl} 24.1u {vddl} 24.101u 0 34.02u 0 34.021u {vddl} 35.5u {vddl} 35.501u 0 45.42u 0
++ 45.421u {vddl} 46.9u {vddl} 46.901u 0)
 
 xb_sleep sleep a_sleep vddl 0 sg13g2_buf_1
 xb_kick kick a_kick vddl 0 sg13g2_buf_1
 xb_reset reset a_reset vddl 0 sg13g2_buf_1
 xb_store1 store1 a_store1 vddl 0 sg13g2_buf_1
-xb_store2 store2 0 vddl 0 sg13g2_buf_1
-xb_store3 store3 0 vddl 0 sg13g2_buf_1
+xb_store2 store2 a_store2 vddl 0 sg13g2_buf_1
+xb_store3 store3 a_store3 vddl 0 sg13g2_buf_1
 xb_store4 store4 0 vddl 0 sg13g2_buf_1
 xb_store5 store5 0 vddl 0 sg13g2_buf_1
 xb_store6 store6 0 vddl 0 sg13g2_buf_1
 xb_store7 store7 0 vddl 0 sg13g2_buf_1
 xb_store8 store8 0 vddl 0 sg13g2_buf_1
 xb_read1 read1 a_read1 vddl 0 sg13g2_buf_1
-xb_read2 read2 0 vddl 0 sg13g2_buf_1
-xb_read3 read3 0 vddl 0 sg13g2_buf_1
+xb_read2 read2 a_read2 vddl 0 sg13g2_buf_1
+xb_read3 read3 a_read3 vddl 0 sg13g2_buf_1
 xb_read4 read4 0 vddl 0 sg13g2_buf_1
 xb_read5 read5 0 vddl 0 sg13g2_buf_1
 xb_read6 read6 0 vddl 0 sg13g2_buf_1
@@ -97,33 +116,45 @@ isignal 0 in pwl(0 0 4u 0 4.001u 0.5u 6.02u 0.5u 6.021u 0)
 .control
 set num_threads=1
 save out xchannel.vref xchannel.vref_bus
-tran 1n 21.6u 0 50n
+tran 1n 46.9u 0 50n
 
 let ok = 1
 let time_end = time[length(time) - 1]
-if time_end < 21.59u
+if time_end < 46.89u
   echo "supply_step: the transient stopped at $&time_end s"
   let ok = 0
 end
 
 * column at the end of each read
 let read_charge = -100
-meas tran read_charge find v(out) at=6.758u
 let read_reference_down = -100
-meas tran read_reference_down find v(out) at=9.718u
+let read_reference_next = -100
 let read_step_down = -100
-meas tran read_step_down find v(out) at=12.678u
 let read_next_down = -100
-meas tran read_next_down find v(out) at=15.638u
+let read_reference_up = -100
+let read_reference_next_up = -100
 let read_step_up = -100
-meas tran read_step_up find v(out) at=18.598u
 let read_next_up = -100
-meas tran read_next_up find v(out) at=21.558u
-if read_charge < -99 or read_reference_down < -99 or read_step_down < -99 or read_next_down < -99 or read_step_up < -99 or read_next_up < -99
+meas tran read_charge find v(out) at=11.198u
+meas tran read_reference_down find v(out) at=11.938u
+meas tran read_reference_next find v(out) at=12.678u
+meas tran read_step_down find v(out) at=23.338u
+meas tran read_next_down find v(out) at=24.078u
+meas tran read_reference_up find v(out) at=34.738u
+meas tran read_reference_next_up find v(out) at=35.478u
+meas tran read_step_up find v(out) at=46.138u
+meas tran read_next_up find v(out) at=46.878u
+if read_charge < -99 or read_reference_down < -99 or read_reference_next < -99 or read_step_down < -99
+  let ok = 0
+end
+if read_next_down < -99 or read_reference_up < -99 or read_reference_next_up < -99 or read_step_up < -99
+  let ok = 0
+end
+if read_next_up < -99
   let ok = 0
 end
 
-* gain from the 1.0 pC frame, holes pull the column down
+* gain from the 1.0 pC frame against the dark frame of slot 2, holes pull the column down
 if ok > 0
   let gain_mv_per_pc = 1000 * (read_charge - read_reference_down)
   if gain_mv_per_pc > -200 or gain_mv_per_pc < -1000
@@ -134,9 +165,9 @@ end
 
 if ok > 0
   let step_down_fc = 1e6 * (read_step_down - read_reference_down) / gain_mv_per_pc
-  let next_down_fc = 1e6 * (read_next_down - read_reference_down) / gain_mv_per_pc
-  let step_up_fc = 1e6 * (read_step_up - read_next_down) / gain_mv_per_pc
-  let next_up_fc = 1e6 * (read_next_up - read_next_down) / gain_mv_per_pc
+  let next_down_fc = 1e6 * (read_next_down - read_reference_next) / gain_mv_per_pc
+  let step_up_fc = 1e6 * (read_step_up - read_reference_up) / gain_mv_per_pc
+  let next_up_fc = 1e6 * (read_next_up - read_reference_next_up) / gain_mv_per_pc
   let pedestal_shift_fc = abs(step_down_fc)
   if abs(next_down_fc) > pedestal_shift_fc
     let pedestal_shift_fc = abs(next_down_fc)
@@ -159,38 +190,44 @@ else
   echo "supply_step: a measure failed, no figure"
 end
 
-* shifts of vref and vref_bus at the end of each read after a step, beside the column's
+* shifts of vref at the end of the frames after each step and of vref_bus at the end of their reads,
+* beside the column's
+* vref is taken before output_enable, because the integrator's sleep for the read moves it by millivolts
 let shifts_ok = 1
 let vref_reference_down = -100
 let vref_next_down = -100
+let vref_reference_up = -100
 let vref_next_up = -100
 let vref_bus_reference_down = -100
 let vref_bus_next_down = -100
+let vref_bus_reference_up = -100
 let vref_bus_next_up = -100
-meas tran vref_reference_down find v(xchannel.vref) at=9.718u
-meas tran vref_next_down find v(xchannel.vref) at=15.638u
-meas tran vref_next_up find v(xchannel.vref) at=21.558u
-meas tran vref_bus_reference_down find v(xchannel.vref_bus) at=9.718u
-meas tran vref_bus_next_down find v(xchannel.vref_bus) at=15.638u
-meas tran vref_bus_next_up find v(xchannel.vref_bus) at=21.558u
-if vref_reference_down < -99 or vref_next_down < -99 or vref_next_up < -99
+meas tran vref_reference_down find v(xchannel.vref) at=10.438u
+meas tran vref_next_down find v(xchannel.vref) at=22.578u
+meas tran vref_reference_up find v(xchannel.vref) at=33.978u
+meas tran vref_next_up find v(xchannel.vref) at=45.378u
+meas tran vref_bus_reference_down find v(xchannel.vref_bus) at=12.678u
+meas tran vref_bus_next_down find v(xchannel.vref_bus) at=24.078u
+meas tran vref_bus_reference_up find v(xchannel.vref_bus) at=35.478u
+meas tran vref_bus_next_up find v(xchannel.vref_bus) at=46.878u
+if vref_reference_down < -99 or vref_next_down < -99 or vref_reference_up < -99 or vref_next_up < -99
   let shifts_ok = 0
 end
-if vref_bus_reference_down < -99 or vref_bus_next_down < -99 or vref_bus_next_up < -99
+if vref_bus_reference_down < -99 or vref_bus_next_down < -99 or vref_bus_reference_up < -99 or vref_bus_next_up < -99
   let shifts_ok = 0
 end
 if shifts_ok > 0
   let vref_shift_down_uv = 1e6 * (vref_next_down - vref_reference_down)
-  let vref_shift_up_uv = 1e6 * (vref_next_up - vref_next_down)
+  let vref_shift_up_uv = 1e6 * (vref_next_up - vref_reference_up)
   let vref_bus_shift_down_uv = 1e6 * (vref_bus_next_down - vref_bus_reference_down)
-  let vref_bus_shift_up_uv = 1e6 * (vref_bus_next_up - vref_bus_next_down)
+  let vref_bus_shift_up_uv = 1e6 * (vref_bus_next_up - vref_bus_reference_up)
   echo "vref_shift_down_uv = $&vref_shift_down_uv"
   echo "vref_shift_up_uv = $&vref_shift_up_uv"
   echo "vref_bus_shift_down_uv = $&vref_bus_shift_down_uv"
   echo "vref_bus_shift_up_uv = $&vref_bus_shift_up_uv"
   if ok > 0
-    let column_shift_down_uv = 1e6 * (read_next_down - read_reference_down)
-    let column_shift_up_uv = 1e6 * (read_next_up - read_next_down)
+    let column_shift_down_uv = 1e6 * (read_next_down - read_reference_next)
+    let column_shift_up_uv = 1e6 * (read_next_up - read_reference_next_up)
     echo "column_shift_down_uv = $&column_shift_down_uv"
     echo "column_shift_up_uv = $&column_shift_up_uv"
   end

@@ -21,28 +21,27 @@ xdetector in 0 satin_detector
 xiref iref irail satin_iref_source
 ccolumn out 0 2p
 
-* controls, wake at 1 us, every frame in slot 1 and read at once
-* a dark frame with reset released 3.0 us after wake, then 1.0 pC for the gain
+* controls, wake at 1 us, a dark frame in slot 1 with reset released 3.0 us after wake, then 1.0 pC in
+* slot 2 for the gain, both read at once in slot order
 * output_enable rises 300 ns before bus_reset opens, so that the column buffer has settled
 * on the reset bus when read1 closes
 va_sleep a_sleep 0 pwl(0 {vddl} 1u {vddl} 1.001u 0)
 va_kick a_kick 0 pwl(0 0 1u 0 1.001u {vddl} 3u {vddl} 3.001u 0)
-va_reset a_reset 0 pwl(0 {vddl} 4u {vddl} 4.001u 0 6.02u 0 6.021u {vddl} 6.96u {vddl} 6.961u 0
-+ 8.98u 0 8.981u {vddl})
-va_store1 a_store1 0 pwl(0 0 3.82u 0 3.821u {vddl} 6u {vddl} 6.001u 0 6.78u 0 6.781u {vddl}
-+ 8.96u {vddl} 8.961u 0)
-va_read1 a_read1 0 pwl(0 0 6.36u 0 6.361u {vddl} 6.76u {vddl} 6.761u 0 9.32u 0 9.321u {vddl}
-+ 9.72u {vddl} 9.721u 0)
-va_bus_reset a_bus_reset 0 pwl(0 {vddl} 6.34u {vddl} 6.341u 0 6.78u 0 6.781u {vddl} 9.3u {vddl}
-+ 9.301u 0 9.74u 0 9.741u {vddl})
-va_output_enable a_output_enable 0 pwl(0 0 6.04u 0 6.041u {vddl} 6.78u {vddl} 6.781u 0 9u 0
-+ 9.001u {vddl} 9.74u {vddl} 9.741u 0)
+va_reset a_reset 0 pwl(0 {vddl} 4u {vddl} 4.001u 0 6.02u 0 6.021u {vddl} 6.22u {vddl} 6.221u 0 8.24u 0
++ 8.241u {vddl})
+va_store1 a_store1 0 pwl(0 0 3.82u 0 3.821u {vddl} 6u {vddl} 6.001u 0)
+va_store2 a_store2 0 pwl(0 0 6.04u 0 6.041u {vddl} 8.22u {vddl} 8.221u 0)
+va_read1 a_read1 0 pwl(0 0 8.58u 0 8.581u {vddl} 8.98u {vddl} 8.981u 0)
+va_read2 a_read2 0 pwl(0 0 9.32u 0 9.321u {vddl} 9.72u {vddl} 9.721u 0)
+va_bus_reset a_bus_reset 0 pwl(0 {vddl} 8.56u {vddl} 8.561u 0 9u 0 9.001u {vddl} 9.3u {vddl} 9.301u 0
++ 9.74u 0 9.741u {vddl})
+va_output_enable a_output_enable 0 pwl(0 0 8.26u 0 8.261u {vddl} 9.74u {vddl} 9.741u 0)
 
 xb_sleep sleep a_sleep vddl 0 sg13g2_buf_1
 xb_kick kick a_kick vddl 0 sg13g2_buf_1
 xb_reset reset a_reset vddl 0 sg13g2_buf_1
 xb_store1 store1 a_store1 vddl 0 sg13g2_buf_1
-xb_store2 store2 0 vddl 0 sg13g2_buf_1
+xb_store2 store2 a_store2 vddl 0 sg13g2_buf_1
 xb_store3 store3 0 vddl 0 sg13g2_buf_1
 xb_store4 store4 0 vddl 0 sg13g2_buf_1
 xb_store5 store5 0 vddl 0 sg13g2_buf_1
@@ -50,7 +49,7 @@ xb_store6 store6 0 vddl 0 sg13g2_buf_1
 xb_store7 store7 0 vddl 0 sg13g2_buf_1
 xb_store8 store8 0 vddl 0 sg13g2_buf_1
 xb_read1 read1 a_read1 vddl 0 sg13g2_buf_1
-xb_read2 read2 0 vddl 0 sg13g2_buf_1
+xb_read2 read2 a_read2 vddl 0 sg13g2_buf_1
 xb_read3 read3 0 vddl 0 sg13g2_buf_1
 xb_read4 read4 0 vddl 0 sg13g2_buf_1
 xb_read5 read5 0 vddl 0 sg13g2_buf_1
@@ -62,7 +61,7 @@ xb_output_enable output_enable a_output_enable vddl 0 sg13g2_buf_1
 
 * 0.5 uA through the whole 2 us frame gives 1.0 pC
 * it starts as reset opens, because current through the closed reset switch would offset the frame
-isignal 0 in pwl(0 0 6.96u 0 6.961u 0.5u 8.98u 0.5u 8.981u 0)
+isignal 0 in pwl(0 0 6.22u 0 6.221u 0.5u 8.24u 0.5u 8.241u 0)
 
 * held nodes start at a full-scale level, so that precharge is exercised
 .ic v(xchannel.xstorage.held1)=0.75 v(xchannel.xstorage.held2)=0.75 v(xchannel.xstorage.held3)=0.75
@@ -101,7 +100,7 @@ end
 let read_early = -100
 let read_charge = -100
 let held_early = -100
-meas tran read_early find v(out) at=6.758u
+meas tran read_early find v(out) at=8.978u
 meas tran read_charge find v(out) at=9.718u
 meas tran held_early find v(xchannel.xstorage.held1) at=6.018u
 if read_early < -99 or read_charge < -99 or held_early < -99
@@ -130,16 +129,16 @@ set gain_mv_per_pc = "$&gain_value"
 alter @va_sleep[pwl] = [ 0 0 1e-3 0 ]
 alter @va_kick[pwl] = [ 0 0 1e-3 0 ]
 destroy all
-tran 1n 6.78u 0 20n
+tran 1n 9u 0 20n
 let ok = $ok_early
 let time_end = time[length(time) - 1]
-if time_end < 6.77u
+if time_end < 8.99u
   echo "wake: the awake run stopped at $&time_end s"
   let ok = 0
 end
 let read_awake = -100
 let held_awake = -100
-meas tran read_awake find v(out) at=6.758u
+meas tran read_awake find v(out) at=8.978u
 meas tran held_awake find v(xchannel.xstorage.held1) at=6.018u
 if read_awake < -99 or held_awake < -99
   let ok = 0

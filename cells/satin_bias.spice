@@ -1,4 +1,4 @@
-.subckt satin_bias iref vref vref_bus vbp sleep sleep_b kick kick_b vdda vssa
+.subckt satin_bias iref vref vref_bus vbp vbp_ota ota_sleep ota_sleep_b sleep sleep_b kick kick_b idle idle_b vdda vssa
 
 * iref input
 * series switch opens the iref path asleep, so the iref rail delivers no current
@@ -20,6 +20,20 @@ xp_dio vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 * decoupling to vdda, so that vbp follows a vdda step
 xc_bp vbp vdda cap_cmim w=26u l=26u
 xp_off_bp vbp sleep_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
+
+* integrator tail line, cut from vbp and taken to vdda while the channel is idle (the column buffer reads),
+* because the integrator has no work then and its 125 uA would take the channel past its power limit
+xp_ota_on vbp_ota idle vbp vdda sg13_hv_pmos w=2u l=0.4u ng=1
+* wide, so that the tail gate leaves vbp within a few ns and little tail current reaches the tie to vref
+xp_ota_off vbp_ota idle_b vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1
+
+* integrator sleep, asleep or idle, a nor and an inverter on vdda
+xp_nor_sleep nnor sleep vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xp_nor_idle ota_sleep_b idle nnor vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xn_nor_sleep ota_sleep_b sleep vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
+xn_nor_idle ota_sleep_b idle vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
+xp_inv_sleep ota_sleep ota_sleep_b vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xn_inv_sleep ota_sleep ota_sleep_b vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 
 * reference diode branch, 2.5 uA into a quarter of the vref mirror at its current density
 * the sink is 5.1 um wide rather than 5 um, which puts vref at 1.50 V at tt

@@ -27,10 +27,11 @@ xmp_in2 stage1 in tail tail sg13_hv_pmos w=36u l=0.5u ng=8
 xmn_mirror1 mirror mirror vssa vssa sg13_hv_nmos w=11u l=5u
 xmn_mirror2 stage1 mirror vssa vssa sg13_hv_nmos w=11u l=5u
 
-* second stage, gm about 1.6 mS near weak inversion, so that p2 sits far above the unity-gain frequency on 10 pF
+* second stage, near weak inversion, so that p2 sits far above the unity-gain frequency on 6 pF
 xmn_out out stage1 vssa vssa sg13_hv_nmos w=80u l=0.5u ng=20
-* 117 uA source, the column, xc_out and the miller capacitor rise at about 7 V/us
-xmp_load load_source bias vdda vdda sg13_hv_pmos w=55u l=1u ng=8
+* 80 uA source, enough for the column, xc_out and the miller capacitor to follow the first stage's 5.7 V/us.
+* It sets the reading power, because the integrator sleeps while the buffer reads
+xmp_load load_source bias vdda vdda sg13_hv_pmos w=37.6u l=1u ng=8
 xmp_enable_load out output_enable_b load_source vdda sg13_hv_pmos w=28u l=0.4u ng=4
 
 * Miller compensation, 7 pF
@@ -38,11 +39,11 @@ xmp_enable_load out output_enable_b load_source vdda sg13_hv_pmos w=28u l=0.4u n
 xr_zero stage1 zero vssa rppd w=2u l=2.5u
 xc_miller zero out cap_cmim w=68.3u l=68.3u
 
-* 8 pF on out, beside the 2 pF column, lowers the output node's share of the column noise
-* and, with the load scaled to it, shortens the enable from an empty column at fs_hot
+* 4 pF on out, beside the 2 pF column, lowers the output node's share of the column noise.
+* More would need more load current than the power limit leaves
 * top plate on vssa, because the kit's 55 mohm series resistor on the floating out of a disabled
 * buffer made the asleep and awake operating points of power fail
-xc_out vssa out cap_cmim w=73u l=73u
+xc_out vssa out cap_cmim w=51.6u l=51.6u
 
 * off state, every internal node pulled low so the pair and second stage stay off
 * out itself is left high-impedance when disabled, as a column output shared with other channels must be;

@@ -26,10 +26,11 @@ xls_bus_reset bus_reset bus_reset_h bus_reset_hb vddl vdda vssa satin_level_shif
 xls_output_enable output_enable output_enable_h output_enable_hb vddl vdda vssa satin_level_shifter
 
 * bias and reference
-xbias iref vref vref_bus vbp sleep_h sleep_hb kick_h kick_hb vdda vssa satin_bias
+xbias iref vref vref_bus vbp vbp_ota ota_sleep ota_sleep_b sleep_h sleep_hb kick_h kick_hb
++ output_enable_h output_enable_hb vdda vssa satin_bias
 
-* integrator, fb tied to its own output
-xintegrator in ref vref integrator_out integrator_out reset_h reset_hb sleep_h sleep_hb vbp vdda vssa satin_integrator
+* integrator, fb tied to its own output, asleep also while the column buffer reads
+xintegrator in ref vref integrator_out integrator_out reset_h reset_hb ota_sleep ota_sleep_b vbp_ota vdda vssa satin_integrator
 
 * storage bank
 xstorage integrator_out bus vref_bus
@@ -72,6 +73,9 @@ cw_vref_bus vref_bus vssa 50f
 cw_integrator_out integrator_out vssa 40f
 cw_bus bus vssa 20f
 cw_vbp vbp vssa 50f
+cw_vbp_ota vbp_ota vssa 30f
+cw_ota_sleep ota_sleep vssa 10f
+cw_ota_sleep_b ota_sleep_b vssa 10f
 cw_sleep_h sleep_h vssa 10f
 cw_sleep_hb sleep_hb vssa 10f
 cw_kick_h kick_h vssa 10f
