@@ -2,7 +2,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout layout_plots sim flow sequencer test crossings clean model model_records model_linearity \
+.PHONY: all build layout layout_plots sim flow sequencer test crossings power_up clean model model_records model_linearity \
 	model_wake_cycles model_hold model_early_charge model_plots
 
 all: build
@@ -87,6 +87,10 @@ crossings: build
 	xargs -P 2 -n 2 sh -c 'signoff sim signoff/crossings/satin_crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
 		--out $(BUILD)/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1: exit $$?"'
 	grep -h "^[a-z_]* [a-z0-9_]*:" $(BUILD)/crossings/*.txt
+
+# the first frames after the rails come up from 0 and the channel sleeps 150 us, against the settled channel
+power_up: build
+	signoff sim signoff/power_up/satin_power_up.toml power_up --corner tt --out $(BUILD)/power_up
 
 # the model bench at one corner: block runs, parameters, and the transistor record beside the model's
 MODEL_CORNER ?= tt

@@ -46,7 +46,9 @@ isignal 0 in pwl(0 0 34.3066u 0 34.3166u 0.5u 36.5066u 0.5u 36.5166u 0 36.5266u 
 set num_threads=1
 save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
 * the run stops 10 ns after the last read
-tran 1n 61.32u 0 50n
+* tmax 40 ns, because with 50 ns steps newton stopped ('timestep too small' at vdda) while the 80 uA
+* column buffer slewed the column up from 0 V, or just after a wake, in some corners and samples
+tran 1n 61.32u 0 40n
 
 * integration window of every frame
 * charge is the current times the window that each frame had, and a window more than 50 ns off

@@ -50,7 +50,9 @@ save out sample reset store1 store2 store3 store4 store5 store6 store7 store8
 * the run stops 10 ns after the last read
 * reltol 1e-4, because at 1e-3 the transient crossed the buffer's slew after output_enable in two
 * 50 ns steps and stopped at ss_cold ('timestep too small'), and with trtol 50 it stopped at tt too
-tran 1n 67.72u 0 50n
+* tmax 40 ns, because with 50 ns steps newton stopped ('timestep too small' at vdda) while the 80 uA
+* column buffer slewed the column up from 0 V, or just after a wake, in some corners and samples
+tran 1n 67.72u 0 40n
 
 * integration window of every frame
 * charge is the current times the window that each frame had, and a window more than 50 ns off

@@ -116,7 +116,9 @@ isignal 0 in pwl(0 0 4u 0 4.001u 0.5u 6.02u 0.5u 6.021u 0)
 .control
 set num_threads=1
 save out xchannel.vref xchannel.vref_bus
-tran 1n 46.9u 0 50n
+* tmax 40 ns, because with 50 ns steps newton stopped ('timestep too small' at vdda) while the 80 uA
+* column buffer slewed the column up from 0 V, or just after a wake, in some corners and samples
+tran 1n 46.9u 0 40n
 
 let ok = 1
 let time_end = time[length(time) - 1]
