@@ -215,3 +215,12 @@ Model droop from the read run
 
 State register recoded by synthesis
   The stock flow's yosys recoded the sequencer's phase register to one-hot, which gave 46 flip-flops in place of the RTL's 38 and renamed the state bits (flow/run by hand). The flow now skips yosys's state-machine pass (SYNTH_ARGS = -nofsm in flow/config.mk), so the four phase bits keep their encoding and names, and the RTL is unchanged.
+
+Power while reading
+  The power bench averaged the eight integration windows with output_enable tied low, so active_power never included the column buffer. Run through an exposure and its readout from the sequencer record, the channel drew 1.158 mW while output_enable was high and 0.728 mW over both awake phases at tt (power, signoff sim at commit 5e1cae7, extracted integrator and storage bank). With the rail split by block the readout took 162 uA in the buffer, 126 uA in the integrator and 51 uA in the bias, with 10 uA of iref (power deck run by hand at tt). The integrator has no work while the buffer reads, so satin_bias now gives it a tail line of its own (vbp_ota), switched from vbp to vdda while output_enable is high, and a NOR of sleep and output_enable for its sleep switches. That left 0.744 mW (power, tt, schematic). The buffer's load must carry the column, the capacitor on out and the Miller capacitor at the first stage's 5.7 V/us. With an 80 uA load and 8 pF still on out the column was 9.9 to 248 mV short 300 ns after enable from 0 V, with 5 pF 0.34 to 4.9 mV, and with 4 pF 9 to 193 uV with 70.5 deg or more of phase margin (buffer_settle and buffer_loop, schematic, five corners). The buffer now has the 80 uA load and 4 pF on out. The channel draws 0.623 mW reading, 0.634 mW integrating and 0.621 mW over the exposure and its readout at tt, and the reading noise term rises by 58 to 69 e- to 846 to 1025 e- (signoff run at commit 76ce004, extracted integrator and storage bank).
+
+Reads between frames
+  With the integrator asleep while the buffer reads, supply_step read 16.8 fC at tt (signoff sim, extracted integrator and storage bank). The bench read each frame at once and reset the next 180 ns after output_enable fell. Turning the OTA off moves its pair's gate and well charge onto ref and, through the closed reference switch, onto vref, which dipped by 15 mV when output_enable rose and rose by 86 mV when it fell (supply_step's readout run, tt), and its 4 us filter held the error into the next frame. The sequencer never integrates after a read without a sleep and a wake with kick, which bypasses that filter. A frame woken 140 ns after a readout read 73 uV from the settled channel, against 71 uV with the buffer and integrator before the change (a copy of the wake deck run by hand at tt with a readout before the wake). supply_step now runs four exposures in slot order, each read at once and then put to sleep, and wake stores its gain frame in slot 2 and reads both frames after it. In the first version of the new supply_step the rising step's reference was the frame after the falling step, which still carries that step's transient, and it read 0.592 fC at tt. Each stepped frame and the frame after it are now compared with the same slot of an exposure whose rail did not step, the rising step against an exposure held at the lower rail, which reads 0.314 fC at tt (supply_step, signoff sim, extracted integrator and storage bank).
+
+Steps across the slewing column
+  With the 80 uA buffer, flat in mismatch samples 4 and 8 stopped with 'timestep too small' at vdda about 95 ns after output_enable rose, while the buffer slewed the column up from 0 V, supply_step did the same at sf_cold 136 ns after output_enable, and ramp_1us at ff_hot 70 ns after the readout's wake (signoff run at commit 76ce004, extracted integrator and storage bank). A tmax of 40 ns in place of 50 ns let all four run through, and so did an 85 uA load for the two flat samples but not for ramp_1us (decks run by hand). flat, ramp_1us and supply_step now run at tmax 40 ns.
