@@ -24,7 +24,7 @@ cbus in 0 150f
 xdut in out out output_enable output_enable_b vbp vdda_buffer 0 satin_buffer
 ccolumn out 0 2p
 
-* the column starts at 0 V, as after sleep, so that the first read after enable slews it fully
+* the bench starts the column at 0 V, so that the first read after enable slews it fully
 .ic v(out)=0
 
 .options method=gear reltol=1e-5

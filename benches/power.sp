@@ -38,8 +38,8 @@ isignal 0 in pwl(0 0 4.01u 0 4.011u 0.35u 21.56u 0.35u 21.561u 0)
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-* the column starts at 0 V, as after sleep: asleep the disabled buffer leaves out between off devices,
-* and from an unset start the asleep operating point failed
+* the bench starts the column at 0 V, the low end of the levels that a readout may find it at: asleep the
+* disabled buffer leaves out between off devices, and from an unset start the asleep operating point failed
 .ic v(out)=0
 
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples

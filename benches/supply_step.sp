@@ -101,8 +101,9 @@ isignal 0 in pwl(0 0 4u 0 4.001u 0.5u 6.02u 0.5u 6.021u 0)
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-* the column starts at 0 V, as after sleep: asleep the disabled buffer leaves out between off devices,
-* and from an unset start the asleep operating point failed at ff_hot and in mismatch samples 2 and 7
+* the bench starts the column at 0 V, the low end of the levels that a readout may find it at: asleep the
+* disabled buffer leaves out between off devices, and from an unset start the asleep operating point failed
+* at ff_hot and in mismatch samples 2 and 7
 .ic v(out)=0
 
 * rshunt 1e13, because 1e12 draws 1.5 pA from a held node at 1.5 V, and with 1e14 or more the asleep operating point fails at some corners and mismatch samples

@@ -68,8 +68,8 @@ isignal 0 in pwl(0 0 6.22u 0 6.221u 0.5u 8.24u 0.5u 8.241u 0)
 + v(xchannel.xstorage.held4)=0.75 v(xchannel.xstorage.held5)=0.75 v(xchannel.xstorage.held6)=0.75
 + v(xchannel.xstorage.held7)=0.75 v(xchannel.xstorage.held8)=0.75
 
-* the column starts at 0 V in both runs, as after sleep, so that the first read slews it fully;
-* left to the operating point, the disabled buffer leaks it to 0.9 V asleep and to vdda awake,
+* the bench starts the column at 0 V in both runs, so that the first read slews it fully.
+* Left to the operating point, the disabled buffer leaks it to 0.9 V asleep and to vdda awake,
 * and at ff_hot the settled run's read then came 1.34 mV below the early one
 .ic v(out)=0
 
