@@ -61,7 +61,7 @@ The plan was reviewed by reading and hand calculation before design, and again l
    * - R1. Enabling and disabling the column buffer moved the shared vbp by 3 to 5.5 mV and vref by up to 1 mV, so a frame reset soon after a read carried up to 1.8 fC
      - high
      - the vref mirror has a gate of its own, filtered through 30 Mohm of rhigh and 10 pF from a follower loop on the reference diode branch, vref_bus comes from a mirror of its own on that gate, vraw carries 0.2 pF, and the buffer takes a bias line of its own (doc/failures.rst, Reference from a follower loop)
-     - supply_step, which prints the largest vref excursion after each buffer enable, bus reset and disable: at most 10.2 uV (ff_hot) against 20 uV (CI run at commit 780e524, extracted integrator and storage bank)
+     - supply_step, which prints the largest vref excursion after each buffer enable, bus reset and disable; since the integrator sleeps while the buffer reads these are millivolts, and every frame follows a wake with kick (signoff/pending, reference_budgets)
    * - R2. At ss_cold with the rail stepped to 2.9 V the stacked-diode cascode bias put the vref mirror's cascode in triode, and vref followed vdda (51 fC)
      - high
      - a wide-swing cascode bias for the vref mirror; with the follower pair's wells on vdda the follower tail still leaves saturation at ss_cold with the rail at 2.9 V (doc/failures.rst, Follower wells asleep)
@@ -90,3 +90,7 @@ The plan was reviewed by reading and hand calculation before design, and again l
      - high
      - lag, gm, noise and power sized together: 120 uA tail, 400u/0.45u pair, mirror gm about 0.4 of the pair's
      - noise, which prints integrator_lag_ns, store_lag_ns and integrating_white_e; the table of doc/signal_path.rst
+   * - R11. The channel drew 1.158 mW while reading, the column buffer's 161 uA on top of the integrator and bias
+     - medium
+     - the integrator sleeps while output_enable is high, and the buffer's load falls to 80 uA
+     - power, printing reading_mw and awake_mean_mw

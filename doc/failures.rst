@@ -224,3 +224,9 @@ Reads between frames
 
 Steps across the slewing column
   With the 80 uA buffer, flat in mismatch samples 4 and 8 stopped with 'timestep too small' at vdda about 95 ns after output_enable rose, while the buffer slewed the column up from 0 V, supply_step did the same at sf_cold 136 ns after output_enable, and ramp_1us at ff_hot 70 ns after the readout's wake (signoff run at commit 76ce004, extracted integrator and storage bank). A tmax of 40 ns in place of 50 ns let all four run through, and so did an 85 uA load for the two flat samples but not for ramp_1us (decks run by hand). flat, ramp_1us and supply_step now run at tmax 40 ns.
+
+Column level at output_enable
+  The datasheet did not say where the column may sit when output_enable rises. The benches start it at 0 V, and each later read finds it where the read before left it, inside the signal range. A column left near vdda by another driver was seen to spoil the first read of a readout, because the buffer is still slewing the column down when read 1 closes. The operating conditions now give the range that the benches cover, and the bench comments say that the benches start the column at 0 V rather than that it sits there after sleep.
+
+Wait after power-up
+  The datasheet did not say how long the channel must sleep after the rails come up before its first exposure. With vdda, vddl and the iref rail ramped from 0 V in 1 us and no initial condition, the first two frames read 14.4 fC from those of a settled channel after 10 us asleep, 1.16 fC after 60 us, 0.145 fC after 100 us and 0.093 fC after 150 us or 200 us (copies of benches/power_up.sp woken at those times, tt, extracted integrator and storage bank). vref and vhigh start near 0 V and reach their asleep levels about 100 us after the ramp. The sequencing section now asks for 150 us, and benches/power_up.sp (make power_up) prints the figure at that time.

@@ -150,7 +150,7 @@ The figures below are schematic figures, with the reading term from runs of the 
      - 73.5
      - 10, 16
      - 970, 1071
-   * - The design: 40 uA tail, 36u/0.5u pair, 117 uA load
+   * - 40 uA tail, 36u/0.5u pair, 117 uA load
      - 161
      - 0.22, 1.58
      - 7, 8
@@ -158,8 +158,16 @@ The figures below are schematic figures, with the reading term from runs of the 
      - 72.7
      - 12, 15
      - 861, 956
+   * - The design: 40 uA tail, 36u/0.5u pair, 80 uA load
+     - 125
+     - 0.24, 1.36
+     - 7, 4
+     - 5.1
+     - 72.7
+     - 10, 13.7
+     - 927, 1025
 
-While the buffer reads, the channel draws 1.15 mW, against 0.76 mW with the first cut's buffer (power deck run by hand with output_enable high through the eight frames, tt, schematic, commit 42d1af2). The power bench measures the channel while it integrates, when the buffer is disabled and only its bias line draws current (2.5 uA and its copy). The buffer's cap_cmim (Miller, on out and on the bias line) takes about 12,000 um2, against 2,300 um2 for the first cut's.
+The design's row comes from buffer_loop, buffer_settle and noise in the signoff run at commit 76ce004, with its gm from buffer_loop's operating point at tt and 27 C. The 117 uA load drew the channel to 1.158 mW while it read, against the 0.66 mW limit (power, signoff sim at commit 5e1cae7). The integrator now sleeps while output_enable is high, and the load carries just the column, the 4 pF on out and the Miller capacitor at the first stage's slew rate (doc/failures.rst, Power while reading). The power bench measures the channel while it integrates, when the buffer is disabled and only its bias line draws current (2.5 uA and its copy), and while it reads. The buffer's cap_cmim (Miller, on out and on the bias line) takes 9,353 um2, against 2,300 um2 for the first cut's.
 
 Held-node leakage
 -----------------
