@@ -94,3 +94,7 @@ The plan was reviewed by reading and hand calculation before design, and again l
      - medium
      - the integrator sleeps while output_enable is high, and the buffer's load falls to 80 uA
      - power, printing reading_mw and awake_mean_mw
+   * - The datasheet named neither the column's level when output_enable rises nor the sleep needed after power-up, and a choice outside either spoils the first reads
+     - medium
+     - an operating condition for the column and at least 150 us asleep after the rails come up
+     - power_up (make power_up), printing pedestal_error_fc
