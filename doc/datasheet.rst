@@ -468,8 +468,8 @@ Not built or not met
   pair sit on vdda, and the filters of the vref mirror gate and of vref carry a step into the next frame
   (doc/failures.rst, Follower wells asleep and Reference from a follower loop).
 - pedestal_settle is judged against a settled run whose shunts (rshunt 1e13) hold the filtered gate of
-  the vref mirror 24 to 35 uV low (operating point of satin_bias alone, doc/failures.rst), which makes the figure about 0.1 fC better than a channel awake
-  for milliseconds would give (signoff/pending, wake_settled_shunt).
+  the vref mirror 24 to 35 uV low (operating point of satin_bias alone, doc/failures.rst), and a settled run at rshunt 1e16 moves the figure
+  to 0.016 fC at tt and 0.257 fC at fs_hot (signoff/pending, wake_settled_shunt).
 - inl_1us (stretch) is missed in 1 us frames (0.538 to 0.988 %), because the integrator loop and store
   path lag 7.4 to 11.4 ns together (noise, CI at 45b658b) against the 3.5 ns that 1 us frames need.
 - The reading noise term is over its 900 e- share at tt, ss_cold, sf_cold and fs_hot (927, 985, 909 and
