@@ -136,8 +136,8 @@ commit 58b7faf, extracted integrator and storage bank, other blocks schematic). 
 and the storage bank's vhigh start near 0 V, and the keeper and vhigh's pull-up take about 100 us to
 bring them to their asleep levels (vref 0.22 V after 10 us asleep, 1.17 V after 60 us and 1.48 V from
 100 us on, the same deck run by hand at tt). Copies of the same deck woken sooner gave 14.4 fC after
-10 us asleep, 1.16 fC after 60 us and 0.145 fC after 100 us, so a first wake sooner than 100 us misses
-pedestal_settle by far.
+10 us asleep, 1.16 fC after 60 us and 0.145 fC after 100 us, so a first wake 60 us or less after the
+ramp misses pedestal_settle by far.
 
 Area
 ----

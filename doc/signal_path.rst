@@ -105,7 +105,7 @@ Read path
 
 The reading term is the column noise in the reading state of the noise bench, referred to the input through the read share and the buffer. It comes from three sources of about equal weight. The read TG's own thermal noise reaches the column across the buffer's bandwidth, whose unity-gain frequency the 400 ns settle and the first read after wake at fs_hot hold near 5 MHz. The buffer's first stage adds about kT over its Miller capacitance, and its output node about kT over the capacitance on out (the column and the buffer's own capacitor). Each pF of either lowers the noise only with more slew current.
 
-The figures below are schematic figures, with the reading term from runs of the reading state of the noise bench made by hand at 70 C with the extracted integrator and storage bank, and the rest from buffer_loop and buffer_settle, all run by hand while the buffer was sized, the design's row at commit 42d1af2 and the others on the commits before it. In the CI run at commit 780e524, with the follower-loop reference, the design's reading term is 864 e- at tt and 959 e- at fs_hot (noise, extracted integrator and storage bank). Current is the buffer's draw from the rail while enabled at tt, including its bias line, gm is taken from the reading state at tt and 70 C, and settling is the error 400 ns after the 0.8 V step.
+The figures below are schematic figures, with the reading term from runs of the reading state of the noise bench made by hand at 70 C with the extracted integrator and storage bank, and the rest from buffer_loop and buffer_settle, all run by hand while the buffer was sized, the 117 uA row at commit 42d1af2 and the rows above it on the commits before it. The design's row is described below the table. Current is the buffer's draw from the rail while enabled at tt, including its bias line, gm is taken from the reading state at tt and 70 C, and settling is the error 400 ns after the 0.8 V step.
 
 .. list-table::
    :header-rows: 1
