@@ -74,7 +74,7 @@ xb_output_enable output_enable a_output_enable vddl 0 sg13g2_buf_1
 isignal 0 in pwl(0 0 {twake+5.22u} 0 {twake+5.221u} 0.5u {twake+7.24u} 0.5u {twake+7.241u} 0)
 
 * the column and the held nodes at 0 V, as every node starts in the power-up run, and so in the settled
-* run too, whose awake operating point did not converge with the held nodes free
+* run too, whose awake operating point did not converge with the held nodes only seeded at 0.75 V
 .ic v(out)=0 v(xchannel.xstorage.held1)=0 v(xchannel.xstorage.held2)=0 v(xchannel.xstorage.held3)=0
 + v(xchannel.xstorage.held4)=0 v(xchannel.xstorage.held5)=0 v(xchannel.xstorage.held6)=0
 + v(xchannel.xstorage.held7)=0 v(xchannel.xstorage.held8)=0

@@ -24,7 +24,7 @@ xp_off_bp vbp sleep_b vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
 * integrator tail line, cut from vbp and taken to vdda while the channel is idle (the column buffer reads),
 * because the integrator has no work then and its 125 uA would take the channel past its power limit
 xp_ota_on vbp_ota idle vbp vdda sg13_hv_pmos w=2u l=0.4u ng=1
-* wide, so that the tail gate leaves vbp within a few ns and little tail current reaches the tie to vref
+* wide, so that the tail gate reaches vdda within 10 ns of output_enable, as the sleep switches close
 xp_ota_off vbp_ota idle_b vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1
 
 * integrator sleep, asleep or idle, a nor and an inverter on vdda
