@@ -89,8 +89,10 @@ crossings: build
 	grep -h "^[a-z_]* [a-z0-9_]*:" $(BUILD)/crossings/*.txt
 
 # the first frames after the rails come up from 0 and the channel sleeps 150 us, against the settled channel
-power_up: build
-	signoff sim signoff/power_up/satin_power_up.toml power_up --corner tt --out $(BUILD)/power_up
+# at each of the five corners, one core each; signoff judges the figure against pedestal_settle's limit
+# (row power_up_pedestal) and exits non-zero on a miss
+power_up: build layout
+	signoff sim signoff/power_up/satin_power_up.toml power_up -j 5 --out $(BUILD)/power_up
 
 # the model bench at one corner: block runs, parameters, and the transistor record beside the model's
 MODEL_CORNER ?= tt
