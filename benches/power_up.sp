@@ -7,9 +7,9 @@ satin-frame power_up: first frames after the rails come up from 0, against the s
 .include ../cells/satin_buffer.spice
 .include satin_fixture.spice
 
-* rails and iref from 0 in 1 us, then asleep for 150 us until the wake at twake
+* rails and iref from 0 in 1 us, then asleep for 250 us, the datasheet's least wait, until the wake at twake
 * the settled run sets ramp to 0 and awake to 1
-.param twake = 151u
+.param twake = 251u
 .param ramp = 1
 .param awake = 0
 .csparam twake_value = {twake}
@@ -89,12 +89,13 @@ isignal 0 in pwl(0 0 {twake+5.22u} 0 {twake+5.221u} 0.5u {twake+7.24u} 0.5u {twa
 set num_threads=1
 
 * power-up from every node at 0 V, no operating point
+* tmax 30 ns, because at 40 and 50 ns newton stopped at sf_cold while the buffer slewed the column up from 0 V
 save out
 let wake_at = twake_value
 let stop = wake_at + 8.74e-6
 let first_read = wake_at + 7.978e-6
 let second_read = wake_at + 8.718e-6
-tran 1n $&stop 0 50n uic
+tran 1n $&stop 0 30n uic
 let ok = 1
 let time_end = time[length(time) - 1]
 if time_end < stop - 1n
@@ -108,9 +109,17 @@ meas tran read_second find v(out) at=$&second_read
 if read_first < -99 or read_second < -99
   let ok = 0
 end
+* a variable keeps six digits, 10 uV at the column's level and 0.02 fC at the input, so each read
+* crosses the reset as whole millivolts and the rest
+let first_mv = floor(1000 * read_first)
+let first_rest = 1000 * read_first - first_mv
+let second_mv = floor(1000 * read_second)
+let second_rest = 1000 * read_second - second_mv
 set ok_early = "$&ok"
-set read_first = "$&read_first"
-set read_second = "$&read_second"
+set first_mv = "$&first_mv"
+set first_rest = "$&first_rest"
+set second_mv = "$&second_mv"
+set second_rest = "$&second_rest"
 
 * settled reference: the same frames in a run from the awake operating point, its wake placed at 2 us
 alterparam ramp = 0
@@ -144,8 +153,8 @@ if ok > 0
 end
 
 if ok > 0
-  let read_first = $read_first
-  let read_second = $read_second
+  let read_first = ($first_mv + $first_rest) / 1000
+  let read_second = ($second_mv + $second_rest) / 1000
   let asleep_us = 1e6 * wake_at - 1
   let first_fc = 1e6 * (read_first - settled_first) / gain_mv_per_pc
   let second_fc = 1e6 * (read_second - settled_second) / gain_mv_per_pc
