@@ -88,7 +88,7 @@ crossings: build
 		--out $(BUILD)/crossings/$$0.$$1 > $(BUILD)/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1: exit $$?"'
 	grep -h "^[a-z_]* [a-z0-9_]*:" $(BUILD)/crossings/*.txt
 
-# the first frames after the rails come up from 0 and the channel sleeps 150 us, against the settled channel
+# the first frames after the rails come up from 0 and the channel sleeps for the datasheet's least wait, against the settled channel
 # at each of the five corners, one core each; signoff judges the figure against pedestal_settle's limit
 # (row power_up_pedestal) and exits non-zero on a miss
 power_up: build layout

@@ -130,14 +130,18 @@ start_exposure does. A frame integrated after a read without a sleep and a wake 
 16.8 fC off at tt (doc/failures.rst, Reads between frames).
 
 After the rails enter their range the channel must sleep, with the sequencer in reset, for at least
-150 us before the first start_exposure, for a 1 us ramp of vdda, vddl and the iref rail. Its first two
-frames then lie within 0.093 fC of those of a settled channel at tt (power_up, ``make power_up`` at
-commit 58b7faf, extracted integrator and storage bank, other blocks schematic). After a fast ramp vref
-and the storage bank's vhigh start near 0 V, and the keeper and vhigh's pull-up take about 100 us to
-bring them to their asleep levels (vref 0.22 V after 10 us asleep, 1.17 V after 60 us and 1.48 V from
-100 us on, the same deck run by hand at tt). Copies of the same deck woken sooner gave 14.4 fC after
-10 us asleep, 1.16 fC after 60 us and 0.145 fC after 100 us, so a first wake 60 us or less after the
-ramp misses pedestal_settle by far.
+250 us before the first start_exposure, for a 1 us ramp of vdda, vddl and the iref rail. Its first two
+frames then lie within 0.228 fC of those of a settled channel at every corner, against
+pedestal_settle's 0.36 fC: 0.091 fC at tt, 0.066 at ss_cold, 0.077 at ff_hot, 0.125 at sf_cold and
+0.228 at fs_hot (power_up, ``make power_up`` at commit d6e008e, extracted integrator and storage bank,
+other blocks schematic). 250 us is the shortest of the waits run that holds at all five corners. A
+first wake 150 us after the ramp was seen to fail at fs_hot (7.69 fC), and so did waits of 175, 200
+and 225 us there (3.34, 0.93 and 1.03 fC), while 275 to 600 us held (0.242 to 0.264 fC), and at
+400 us the other four corners read 0.073 to 0.121 fC (power_up at commit 3f45b0d, run with
+``signoff sim --at twake``, tmax 50 ns). After a fast ramp vref and the storage bank's vhigh start
+near 0 V and the filtered gate of the vref mirror near vdda; asleep, vref and vhigh reach their
+levels within about 150 us, and the gate falls with a time constant of about 440 us at fs_hot (2.13 V
+after 150 us and 1.70 V after 250 us, against 1.30 V awake; the deck run by hand at fs_hot).
 
 Area
 ----

@@ -96,5 +96,9 @@ The plan was reviewed by reading and hand calculation before design, and again l
      - power, printing reading_mw and awake_mean_mw
    * - The datasheet named neither the column's level when output_enable rises nor the sleep needed after power-up, and a choice outside either spoils the first reads
      - medium
-     - an operating condition for the column and at least 150 us asleep after the rails come up
+     - an operating condition for the column and a least wait asleep after the rails come up
      - power_up (make power_up), printing pedestal_error_fc
+   * - The power-up wait, set at tt alone, missed pedestal_settle at fs_hot with 150 us asleep
+     - medium
+     - at least 250 us, the shortest wait run that holds at all five corners
+     - power_up at five corners (make power_up), against 0.36 fC

@@ -72,6 +72,6 @@ The model's figures of INL, early charge and pedestal are from its long records 
 | `make sequencer` | the sequencer's self-checking testbench and reset test (tb/README.rst) |
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (flow/README.rst) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
-| `make power_up` | the first two frames after the rails come up from 0 V and the channel sleeps 150 us, against the settled channel (doc/datasheet.rst, Sequencing) |
+| `make power_up` | the first two frames after the rails come up from 0 V and the channel sleeps for the datasheet's least wait, against the settled channel and pedestal_settle's 0.36 fC, at the five corners (doc/datasheet.rst, Sequencing) |
 
 The project needs `signoff`, the sign-off command of this workplace, with ngspice, Icarus Verilog, Python 3 with numpy, scipy and pytest, Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME) and the IHP SG13G2 PDK (PDK_ROOT). Only a run whose last line is SIGNOFF PASS is signed off. Open items are listed in signoff/pending, which CI prints.
