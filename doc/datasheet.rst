@@ -138,10 +138,10 @@ other blocks schematic). 250 us is the shortest of the waits run that holds at a
 first wake 150 us after the ramp was seen to fail at fs_hot (7.69 fC), and so did waits of 175, 200
 and 225 us there (3.34, 0.93 and 1.03 fC), while 275 to 600 us held (0.242 to 0.264 fC), and at
 400 us the other four corners read 0.073 to 0.121 fC (power_up at commit 3f45b0d, run with
-``signoff sim --at twake``, tmax 50 ns). After a fast ramp vref and the storage bank's vhigh start
+``signoff sim --at twake``, tmax 50 ns, the same views). After a fast ramp vref and the storage bank's vhigh start
 near 0 V and the filtered gate of the vref mirror near vdda; asleep, vref and vhigh reach their
 levels within about 150 us, and the gate falls with a time constant of about 440 us at fs_hot (2.13 V
-after 150 us and 1.70 V after 250 us, against 1.30 V awake; the deck run by hand at fs_hot).
+after 150 us and 1.70 V after 250 us, against 1.30 V awake; the deck run by hand at fs_hot, the same views).
 
 Area
 ----

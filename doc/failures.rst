@@ -232,4 +232,4 @@ Wait after power-up
   The datasheet did not say how long the channel must sleep after the rails come up before its first exposure. With vdda, vddl and the iref rail ramped from 0 V in 1 us and no initial condition, the first two frames read 14.4 fC from those of a settled channel after 10 us asleep, 1.16 fC after 60 us, 0.145 fC after 100 us and 0.093 fC after 150 us or 200 us (copies of benches/power_up.sp woken at those times, tt, extracted integrator and storage bank). vref and vhigh start near 0 V and reach their asleep levels about 100 us after the ramp. The sequencing section then asked for 150 us, from runs at tt alone (see Wait after power-up at fs_hot).
 
 Wait after power-up at fs_hot
-  The 150 us wait was taken from power_up at tt alone. Run at the five corners, the first two frames after it read 7.69 fC from those of a settled channel at fs_hot, against pedestal_settle's 0.36 fC, and 0.055 to 0.121 fC at the other four (make power_up at commit 3f45b0d, extracted integrator and storage bank, other blocks schematic). After the ramp the filtered gate of the vref mirror starts near vdda and falls asleep with a time constant of about 440 us at fs_hot, so at a wake 150 us after the ramp it is at 2.12 V against 1.30 V awake. During the kick vref_bus then lags (1.24 V 1 us after the wake, against 1.61 V after 400 us asleep), the storage bank's clamp pulls vhigh down with it to 1.42 V, and vhigh's weak pull-up brings it back only to 1.54 V by frame 1, below vref (1.67 V), so the PMOS switches on the held nodes are not off (copies of the deck run by hand at fs_hot woken at 150, 250 and 400 us; after 250 us the gate is at 1.70 V and vhigh at 1.89 V at frame 1). At fs_hot waits of 175, 200 and 225 us missed (3.34, 0.93 and 1.03 fC), 250 us held (0.285 fC) and 275 to 600 us held (0.242 to 0.264 fC) (power_up with signoff sim --at twake, same commit). The datasheet now asks for 250 us and power_up runs at the five corners, judged against 0.36 fC. At 250 us sf_cold stopped with 'timestep too small' while the buffer slewed the column, at tmax 50 ns and at 40 ns, and power_up's first run now uses tmax 30 ns. The circuit was not changed.
+  The 150 us wait was taken from power_up at tt alone. Run at the five corners, the first two frames after it read 7.69 fC from those of a settled channel at fs_hot, against pedestal_settle's 0.36 fC, and 0.055 to 0.121 fC at the other four (make power_up at commit 3f45b0d, extracted integrator and storage bank, other blocks schematic). After the ramp the filtered gate of the vref mirror starts near vdda and falls asleep with a time constant of about 440 us at fs_hot, so at a wake 150 us after the ramp it is at 2.12 V against 1.30 V awake. During the kick vref_bus then lags (1.24 V 1 us after the wake, against 1.61 V after 400 us asleep), the storage bank's clamp pulls vhigh down with it to 1.42 V, and vhigh's weak pull-up brings it back only to 1.54 V by frame 1, below vref (1.67 V), so the PMOS switches on the held nodes are not off (copies of the deck run by hand at fs_hot woken at 150, 250 and 400 us, the same views; after 250 us the gate is at 1.70 V and vhigh at 1.89 V at frame 1). At fs_hot waits of 175, 200 and 225 us missed (3.34, 0.93 and 1.03 fC), 250 us held (0.285 fC) and 275 to 600 us held (0.242 to 0.264 fC) (power_up with signoff sim --at twake, same commit and views). The datasheet now asks for 250 us and power_up runs at the five corners, judged against 0.36 fC. At 250 us sf_cold stopped with 'timestep too small' while the buffer slewed the column, at tmax 50 ns and at 40 ns, and power_up's first run now uses tmax 30 ns. The circuit was not changed.
